@@ -1,9 +1,10 @@
-habrix prbs7 eye at 400 Mb/s, code 3
+habrix prbs7 eye at 400 Mb/s
 .include circuits/rx_frontend.sp
 .include benches/photodiode.sp
 .include benches/fixture.sp
 .include build/prbs7.sp
-xfixture vdd ibias g1 g0 outp outn fixture code=3
+.param code=3
+xfixture vdd ibias g1 g0 outp outn fixture code={code}
 xphoto anode iin photodiode
 xdut iin ibias g1 g0 outp outn vdd 0 rx_frontend
 .control

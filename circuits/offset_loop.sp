@@ -24,23 +24,26 @@ xr4 vdd r4 vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 xm3 d1 d1 r3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=7.3 ps=11
 xm4 out d1 r4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=7.3 ps=11
 
-* c2, 16 pF to vdd
-* with the ota gm and the steering gain this puts the crossover at 75 to 97 kHz at tt
+* c2, 16 pF to vdd in nine units, since a mim unit is at most 30 um a side
+* with the ota gm and the steering gain this puts the crossover at 60 to 80 kHz at tt
 * tied to vdd so the integrator powers up near its reference
-xc2 out vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 m=8
+xc2 out vdd sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8 m=9
 
 * reference diode
 * a copy of the mirror diode on its own half-tail current, so the reference carries no signal
 xmr ref nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xr5 vdd r5 vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 xm5 ref ref r5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=7.3 ps=11
+* 140 kohm into 1.8 pF keeps the noise of xmr and xm5 off the steering gate above 640 kHz
+xrr ref refg vss sky130_fd_pr__res_high_po w=0.35 l=150
+xcr refg vdd sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8
 
 * steering pair, 25 uA a side
 * 2/gm is about 4.7 kohm in weak inversion, beside 1.7 kohm of degeneration
 * the gate resistor doubles as the loop-gain test point
 xrg out gate vss sky130_fd_pr__res_high_po w=0.35 l=9.08
 xms1 injp gate ss1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=11.16
-xms2 injn ref ss2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=11.16
+xms2 injn refg ss2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=11.16
 xmt1 ss1 nbias vss vss sky130_fd_pr__nfet_01v8 w=19 l=0.5 nf=2 ad=2.76 as=5.51 pd=10.1 ps=20.2
 xmt2 ss2 nbias vss vss sky130_fd_pr__nfet_01v8 w=19 l=0.5 nf=2 ad=2.76 as=5.51 pd=10.1 ps=20.2
 

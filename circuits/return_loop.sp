@@ -3,16 +3,18 @@
 
 * tail bias, 2 uA
 * long channels keep the ratio to the 20 uA bias diode and the tail output resistance high
+* the pmos pair is wide, so its vdsat of 90 mV leaves the tail saturated under data at ss_cold
 xmb pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=7.3 ps=11
+xmpt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=7.3 ps=11
 
 * input pair
-* 60 kohm in each source holds gm near 9 uS and gm/Itail near 4 per volt, so data at the tia output stays linear
-xrsp tail sp vss sky130_fd_pr__res_high_po w=0.35 l=59.3
-xrsn tail sn vss sky130_fd_pr__res_high_po w=0.35 l=59.3
-xm1 d1 sensep sp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=7.3 ps=11
-xm2 out sensen sn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=7.3 ps=11
+* 45 kohm in each source holds gm near 11 uS and gm/Itail near 5 per volt, so data at the tia output stays linear
+* short and wide for a low gate-source drop, which the tail needs at ss_cold
+xrsp tail sp vss sky130_fd_pr__res_high_po w=0.35 l=44.5
+xrsn tail sn vss sky130_fd_pr__res_high_po w=0.35 l=44.5
+xm1 d1 sensep sp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=6.6 pd=13.2 ps=15.1
+xm2 out sensen sn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=6.6 pd=13.2 ps=15.1
 
 * mirror
 * one finger of the sink over 20 times its resistor, so the ota rests balanced at the sink gate voltage
@@ -21,9 +23,9 @@ xm4 out d1 r4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps
 xr3 r3 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 xr4 r4 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 
-* c1, 6 pF
+* c1, 7 pF in four units
 * with the ota gm and rf over rs this puts the crossover near 50 kHz at tt
-xc1 out vss sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 m=4
+xc1 out vss sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6 m=4
 
 * sink
 * the gate resistor doubles as the loop-gain test point

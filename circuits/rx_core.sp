@@ -6,7 +6,8 @@
 * 50 kohm and 2 pF keep reference noise out of the tails above 1.6 MHz
 xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=6.32 ps=9.5
 xrb ibias nbias vss sky130_fd_pr__res_high_po w=0.35 l=49.3
-xcb nbias vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* two units, since a mim unit is at most 30 um a side
+xcb nbias vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35 m=2
 
 * tias
 * the dummy input carries 300 fF, the photodiode junction, so both tias have the same response and noise gain

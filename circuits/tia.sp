@@ -2,10 +2,10 @@
 .subckt tia in out vdd vss
 
 * inverter
-* lvt on both sides keeps the trip point at 0.89 to 1.19 V over corners, 0.9 mA at tt
+* lvt on both sides keeps the trip point at 0.91 to 1.21 V over corners, 0.97 mA at tt
 * the trip point is the vga1 input common mode, so the wide pmos lifts it for the vga1 tails at ss_cold
 xmn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=4 ps=8
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=8 ad=8.1 as=10.2 pd=15.6 ps=22.3
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.3 as=11.6 pd=17.6 ps=25.3
 
 * feedback resistor
 * 4.6 kohm with an open-loop gain near 7 gives about 4 kohm (72 dBohm)

@@ -2,9 +2,10 @@
 .subckt vga1 inp inn outp outn g1 nbias vdd vss
 
 * loads
-* 2 kohm carries 300 uA plus 25 uA of steering, so the stage-2 input rests near vdd - 0.65 V
-xrlp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=7.52
-xrln vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=7.52
+* 1.8 kohm carries 300 uA plus 25 uA of steering, so the stage-2 input rests near vdd - 0.58 V
+* and the vga2 tails keep 50 mV above vdsat under data at ss_cold
+xrlp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=6.7
+xrln vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=6.7
 
 * input pair
 * wide enough for moderate inversion, so the tails keep their margin when vt sits low at ss_cold

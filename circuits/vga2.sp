@@ -2,9 +2,10 @@
 .subckt vga2 inp inn outp outn g0 nbias vdd vss
 
 * loads
-* 2.2 kohm drops 0.56 V at the low resistor corner, which keeps integrator 2 inside its window
-xrlp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=8.37
-xrln vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=8.37
+* 1.9 kohm leaves the buffer tails 50 mV above vdsat under data at ss_cold
+* and still drops 0.48 V at the low resistor corner, which keeps integrator 2 inside its window
+xrlp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=7.1
+xrln vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=7.1
 
 * input pair
 * wide for the same reason as in vga1, since stage 1 drops 0.75 V at ss_cold

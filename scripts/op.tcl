@@ -11,7 +11,7 @@ proc run_corners {} {
     foreach corner [optable::corners $optable::limits] {
         set log [file join build signoff habrix.sim.op spec op $corner run.log]
         file delete -force $log
-        if {[catch {exec signoff sim signoff/habrix.toml op --corner $corner \
+        if {[catch {exec signoff sim signoff/habrix.toml op --corner $corner --schematic \
                 >@ stdout 2>@ stderr} message failure]} {
             set code [dict get $failure -errorcode]
             if {[lindex $code 0] eq "CHILDSTATUS"} {

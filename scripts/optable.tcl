@@ -4,15 +4,43 @@ namespace eval optable {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable limits [file join $root signoff habrix.limits.toml]
 
-    variable figures {
-        vt_mv vd_mv idd_ma
-        int1_out_mv int1_low_mv int1_high_mv int1_margin_mv
-        int2_out_mv int2_low_mv int2_high_mv int2_margin_mv
-        tail_margin_rest_mv vt_low_mv tail_margin_low_mv
+    # figure, label and the aim that the design holds it to, in table order
+    variable rest {
+        vt_mv        "TIA output vt (mV)"        %.0f
+        vd_mv        "dummy output vd (mV)"      %.0f
+        int1_out_mv  "integrator 1 output (mV)"  %.0f
+        int2_out_mv  "integrator 2 output (mV)"  %.0f
+        idd_ma       "supply current (mA)"       %.2f
     }
-
-    # the printed margin may differ from its limits by rounding alone
-    variable tolerance_mv 0.01
+    variable currents {
+        i_tia_ua     "TIA"           %.0f
+        i_dummy_ua   "dummy TIA"     %.0f
+        i_vga1_ua    "vga1 tails"    %.0f
+        i_vga2_ua    "vga2 tails"    %.0f
+        i_buffer_ua  "buffer tails"  %.0f
+        i_return_ua  "return loop"   %.1f
+        i_offset_ua  "offset loop"   %.1f
+    }
+    variable margins {
+        int1_window_mv      "integrator 1 window"           150
+        int2_window_mv      "integrator 2 window"           150
+        return_tail_mv      "return OTA tail xmpt"          50
+        return_pair_mv      "return OTA pair xm1, xm2"      50
+        offset_tail_mv      "offset OTA tail xmt"           50
+        offset_pair_mv      "offset OTA pair xm1, xm2"      50
+        vga1_tail_mv        "vga1 tails"                    50
+        vga1_pair_mv        "vga1 pair"                     50
+        vga2_tail_mv        "vga2 tails"                    50
+        vga2_pair_mv        "vga2 pair"                     50
+        steering_tail_mv    "steering tails xmt1, xmt2"     50
+        steering_pair_mv    "steering pair xms1, xms2"      50
+        buffer_tail_mv      "buffer tails"                  50
+        buffer_follower_mv  "buffer followers"              50
+    }
+    variable swing {
+        vt_low_mv   "lowest vt (mV)"   %.0f
+        vt_high_mv  "highest vt (mV)"  %.0f
+    }
 
     variable usage "usage: tclsh scripts/optable.tcl ?-logs DIR? ?-out FILE?"
 }
@@ -52,8 +80,22 @@ proc optable::number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
+proc optable::figures {} {
+    variable rest
+    variable currents
+    variable margins
+    variable swing
+    set names {}
+    foreach {name label format} [concat $rest $currents $swing] {
+        lappend names $name
+    }
+    foreach {name label aim} $margins {
+        lappend names $name
+    }
+    return $names
+}
+
 proc optable::read_log {path} {
-    variable figures
     if {![file isfile $path]} {
         fail "log '$path' is missing"
     }
@@ -75,7 +117,7 @@ proc optable::read_log {path} {
         }
     }
     set result {}
-    foreach name $figures {
+    foreach name [figures] {
         if {![dict exists $found $name]} {
             fail "$path: figure $name is missing"
         }
@@ -92,44 +134,23 @@ proc optable::read_log {path} {
     return $result
 }
 
-# margin to the nearer limit, and which limit it is
-proc optable::window {out low high} {
-    set above [expr {$out - $low}]
-    set below [expr {$high - $out}]
-    if {$above <= $below} {
-        return [list $above low]
+# lowest value and its corner
+proc optable::worst {values corners} {
+    if {[llength $values] == 0 || [llength $values] != [llength $corners]} {
+        fail "[llength $values] values for [llength $corners] corners"
     }
-    return [list $below high]
+    set best [lindex $values 0]
+    set where [lindex $corners 0]
+    foreach value [lrange $values 1 end] corner [lrange $corners 1 end] {
+        if {$value < $best} {
+            set best $value
+            set where $corner
+        }
+    }
+    return [list $best $where]
 }
 
-proc optable::integrator {path figures prefix} {
-    variable tolerance_mv
-    set out [dict get $figures ${prefix}_out_mv]
-    lassign [window $out [dict get $figures ${prefix}_low_mv] \
-            [dict get $figures ${prefix}_high_mv]] margin side
-    set printed [dict get $figures ${prefix}_margin_mv]
-    if {abs($printed - $margin) > $tolerance_mv} {
-        fail "$path: ${prefix}_margin_mv is $printed but its limits give\
-                [format %.3f $margin]"
-    }
-    return [list [format %.0f $out] [format "%.0f (%s)" $margin $side]]
-}
-
-proc optable::row {corner path figures} {
-    return [list $corner \
-            {*}[integrator $path $figures int1] \
-            {*}[integrator $path $figures int2] \
-            [format %.0f [dict get $figures tail_margin_rest_mv]] \
-            [format %.0f [dict get $figures tail_margin_low_mv]]]
-}
-
-proc optable::table {rows} {
-    set header {
-        Corner
-        "Integrator 1 output (mV)" "Integrator 1 margin (mV)"
-        "Integrator 2 output (mV)" "Integrator 2 margin (mV)"
-        "Tail margin at rest (mV)" "Tail margin, vt low (mV)"
-    }
+proc optable::table {header rows} {
     set widths {}
     foreach title $header {
         lappend widths [string length $title]
@@ -165,45 +186,106 @@ proc optable::line {cells widths} {
     return [string trimright [join $text "  "]]
 }
 
-proc optable::document {rows} {
+# one row a figure, one column a corner
+proc optable::plain {spec logs corners} {
+    set rows {}
+    foreach {name label format} $spec {
+        set row [list $label]
+        foreach corner $corners {
+            lappend row [format $format [dict get $logs $corner $name]]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# margins with their lowest corner, and a mark where a margin misses its aim
+proc optable::margin_rows {logs corners} {
+    variable margins
+    set rows {}
+    foreach {name label aim} $margins {
+        set values {}
+        set row [list $label $aim]
+        foreach corner $corners {
+            set value [dict get $logs $corner $name]
+            lappend values $value
+            lappend row [format %.0f $value]
+        }
+        lassign [worst $values $corners] lowest where
+        lappend row "[format %.0f $lowest] ($where)"
+        if {$lowest < $aim} {
+            lset row end "[lindex $row end] short"
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc optable::document {logs corners} {
+    variable rest
+    variable currents
+    variable swing
     set text {Operating point
 ===============
 
 This page is generated by scripts/optable.tcl from the logs of ``make op``.
 The figures are from the schematic of rx_core and buffer, simulated by
-benches/op.sp at every sign-off corner with gain code 3 and 20 uA of
-photocurrent, the level at which both loops settle.
+benches/op.sp at every sign-off corner with gain code 3. The rest point and
+the block currents are the operating point at 20 uA of photocurrent. The
+margins are read over one PRBS7 period (4 to 36 uA at 400 Mb/s, 50 ps edges)
+that starts from that point, and each is the lowest value the transient
+reaches.
 
-Integrator 1 (the return loop) and integrator 2 (the offset loop) each
-drive an output node that must stay within a window where both devices on
-the node are saturated. For integrator 1 the window runs from the source of
-the mirror device xm4 plus its vdsat up to the source of the input device
-xm2 less its vdsat. For integrator 2 it runs from the source of the input
-device xm2 plus its vdsat up to the source of the mirror device xm4 less its
-vdsat. The margin is the distance from the output to the nearer limit,
-positive inside the window, and the nearer limit is named in parentheses.
-The design aims for at least 150 mV at every corner.
-
-The tail margin of vga1 is the drain-source voltage of the tail on the vt
-side (xmtn) less its vdsat. It is given at rest and with vt at the bottom of
-its swing, 20 ns after the light steps from 20 uA to 36 uA with a 50 ps
-edge. The loops have time constants of microseconds and have not yet
-responded at that point. The design aims for at least 50 mV.
+Rest point
+----------
 
 }
-    append text [table $rows] \n
+    append text [table [list Figure {*}$corners] \
+            [plain $rest $logs $corners]] \n
+    append text {
+Block currents
+--------------
+
+Currents in uA drawn from vdd by each block at rest. The bias reference adds
+its 20 uA.
+
+}
+    append text [table [list Block {*}$corners] \
+            [plain $currents $logs $corners]] \n
+    append text {
+Margins under PRBS7
+-------------------
+
+A device margin is its drain-source voltage less its vdsat, at its lowest
+over the transient, and the lower of the two devices of a pair. An
+integrator window margin is the distance of the integrator output from the
+nearer end of the range in which both devices on that node stay saturated
+(for integrator 1 from the mirror source plus vdsat up to the input-device
+source less vdsat, for integrator 2 from the input-device source plus vdsat
+up to the mirror source less vdsat). Margins are in mV, with the aim the
+design holds each to. A lowest figure below its aim is marked short.
+
+}
+    append text [table [list Margin Aim {*}$corners Lowest] \
+            [margin_rows $logs $corners]] \n
+    append text {
+The TIA output moves over this range during the run:
+
+}
+    append text [table [list Figure {*}$corners] \
+            [plain $swing $logs $corners]] \n
     return $text
 }
 
 # one log per corner, named after it
 proc optable::build {directory} {
     variable limits
-    set rows {}
-    foreach corner [corners $limits] {
-        set path [file join $directory $corner.log]
-        lappend rows [row $corner $path [read_log $path]]
+    set corners [corners $limits]
+    set logs {}
+    foreach corner $corners {
+        dict set logs $corner [read_log [file join $directory $corner.log]]
     }
-    return [document $rows]
+    return [document $logs $corners]
 }
 
 proc optable::main {arguments} {

@@ -24,10 +24,10 @@ proc optable_test::slurp {path} {
     return $text
 }
 
-# a row read from one case log, or the message of its failure
+# the figures of one case log, or the message of its failure
 proc optable_test::row {name} {
     set path [case $name]
-    if {[catch {optable::row tt $path [optable::read_log $path]} message]} {
+    if {[catch {optable::read_log $path} message]} {
         return [string map [list $path LOG] $message]
     }
     return $message
@@ -63,52 +63,55 @@ proc optable_test::run {args} {
     return [list $status [slurp $out] [string map [list $dir DIR] [slurp $err]]]
 }
 
-# nearer limit
+# lowest corner
 
-test optable-1.1 {the low limit is the nearer one} -body {
-    optable::window 400.0 300.0 1400.0
-} -result {100.0 low}
+test optable-1.1 {the lowest value is the later one} -body {
+    optable::worst {120.0 58.0 97.0} {tt ss_cold ff_hot}
+} -result {58.0 ss_cold}
 
-test optable-1.2 {the high limit is the nearer one} -body {
-    optable::window 1200.0 300.0 1400.0
-} -result {200.0 high}
+test optable-1.2 {the lowest value is the earlier one} -body {
+    optable::worst {58.0 120.0 97.0} {ss_cold tt ff_hot}
+} -result {58.0 ss_cold}
 
-test optable-1.3 {output below the window} -body {
-    optable::window 250.0 300.0 1400.0
-} -result {-50.0 low}
+test optable-1.3 {a negative margin is the lowest} -body {
+    optable::worst {67.0 -12.0} {ss_cold ss_hot}
+} -result {-12.0 ss_hot}
 
-test optable-1.4 {output above the window} -body {
-    optable::window 1450.0 300.0 1400.0
-} -result {-50.0 high}
+test optable-1.4 {values that do not match the corners fail} -body {
+    optable::worst {1.0 2.0} {tt}
+} -returnCodes error -result {2 values for 1 corners}
 
-# rows from logs
+# logs
 
-test optable-2.1 {a typical-corner log gives its row} -body {
-    optable_test::row op_known.log
-} -result {tt 952 {467 (high)} 1158 {434 (high)} 254 207}
+test optable-2.1 {a typical-corner log gives its figures} -body {
+    set figures [optable::read_log [optable_test::case op_known.log]]
+    list [dict size $figures] [dict get $figures vga2_tail_mv] \
+            [dict get $figures i_return_ua] [dict get $figures vt_low_mv]
+} -result {28 4.0025436772e+02 4.4398867533e+00 9.8006420000e+02}
 
-test optable-2.2 {both integrators nearer their low limits} -body {
-    optable_test::row op_low_nearer.log
-} -result {tt 400 {100 (low)} 650 {50 (low)} 254 207}
+test optable-2.2 {margins with their lowest corner, one short of its aim} -body {
+    set known [optable::read_log [optable_test::case op_known.log]]
+    set low $known
+    dict set low vga2_tail_mv 31.4
+    dict set low int1_window_mv 151.0
+    set rows [optable::margin_rows [dict create tt $known ss_cold $low] {tt ss_cold}]
+    list [lindex $rows 0] [lindex $rows 8]
+} -result {{{integrator 1 window} 150 369 151 {151 (ss_cold)}} {{vga2 tails} 50 400 31 {31 (ss_cold) short}}}
 
 test optable-2.3 {a missing figure fails} -body {
     optable_test::row op_missing_figure.log
-} -result {LOG: figure vt_low_mv is missing}
+} -result {LOG: figure vga2_tail_mv is missing}
 
 test optable-2.4 {a garbled number fails} -body {
     optable_test::row op_garbled.log
-} -result {LOG: figure int2_out_mv is not a number: '1.15798.87870e+03'}
+} -result {LOG: figure vga2_pair_mv is not a number: '4.27067.74898e+02'}
 
 test optable-2.5 {a transient op fails} -body {
     optable_test::row op_transient_op.log
-} -result {LOG:20: the operating point failed and ngspice fell back on a transient op, so its figures are not valid}
-
-test optable-2.6 {a printed margin that its limits do not give fails} -body {
-    optable_test::row op_margin_mismatch.log
-} -result {LOG: int1_margin_mv is 4.0000000000e+02 but its limits give 466.954}
+} -result {LOG:16: the operating point failed and ngspice fell back on a transient op, so its figures are not valid}
 
 set optable_test::twice [file join $optable_test::dir twice.log]
-test optable-2.7 {a figure printed twice fails} -setup {
+test optable-2.6 {a figure printed twice fails} -setup {
     set path $optable_test::twice
     set chan [open $path w]
     puts -nonewline $chan [optable_test::slurp [optable_test::case op_known.log]]
@@ -118,7 +121,7 @@ test optable-2.7 {a figure printed twice fails} -setup {
     optable::read_log $path
 } -returnCodes error -result "$optable_test::twice: figure idd_ma is printed 2 times"
 
-test optable-2.8 {a missing log fails} -body {
+test optable-2.7 {a missing log fails} -body {
     optable::read_log [file join $optable_test::dir none.log]
 } -returnCodes error -result "log '[file join $optable_test::dir none.log]' is missing"
 
@@ -130,14 +133,14 @@ test optable-3.1 {the corners of the limits file, in order} -body {
 
 # command line
 
-test optable-4.1 {the document holds a row for every corner} -body {
+test optable-4.1 {the document holds every table with a column for every corner} -body {
     set folder [optable_test::folder op_known.log {tt ss_cold ss_hot ff_cold ff_hot}]
     set out [file join $optable_test::dir operating_point.rst]
     set result [optable_test::run -logs $folder -out $out]
     set text [optable_test::slurp $out]
     set rows {}
     foreach line [split $text \n] {
-        if {[regexp {^(tt|ss_cold|ss_hot|ff_cold|ff_hot)\s} $line]} {
+        if {[regexp {^(vga2 tails|buffer tails|TIA output vt \(mV\)|return loop|lowest vt \(mV\))\s} $line]} {
             lappend rows [regsub -all {\s+} $line " "]
         }
     }
@@ -146,11 +149,13 @@ test optable-4.1 {the document holds a row for every corner} -body {
             [string match "*``make op``*" $text] \
             [string match "*from the schematic*" $text]
 } -result [list {0 {} {}} [list \
-        "tt 952 467 (high) 1158 434 (high) 254 207" \
-        "ss_cold 952 467 (high) 1158 434 (high) 254 207" \
-        "ss_hot 952 467 (high) 1158 434 (high) 254 207" \
-        "ff_cold 952 467 (high) 1158 434 (high) 254 207" \
-        "ff_hot 952 467 (high) 1158 434 (high) 254 207"] 1 1 1 1]
+        "TIA output vt (mV) 1048 1048 1048 1048 1048" \
+        "vga2 tails 611 611 611 611 611" \
+        "buffer tails 308 308 308 308 308" \
+        "return loop 4.4 4.4 4.4 4.4 4.4" \
+        "vga2 tails 50 400 400 400 400 400 400 (tt)" \
+        "buffer tails 50 413 413 413 413 413 413 (tt)" \
+        "lowest vt (mV) 980 980 980 980 980"] 1 1 1 1]
 
 test optable-4.2 {a corner without a log fails and writes nothing} -body {
     set folder [optable_test::folder op_known.log {tt ss_cold ss_hot ff_cold}]
@@ -164,7 +169,7 @@ test optable-4.3 {a transient op at one corner fails and writes nothing} -body {
     file copy -force [optable_test::case op_transient_op.log] [file join $folder ss_hot.log]
     set out [file join $optable_test::dir transient.rst]
     list {*}[optable_test::run -logs $folder -out $out] [file exists $out]
-} -result {1 {} {optable.tcl: DIR/op_known.log-5/ss_hot.log:20: the operating point failed and ngspice fell back on a transient op, so its figures are not valid
+} -result {1 {} {optable.tcl: DIR/op_known.log-5/ss_hot.log:16: the operating point failed and ngspice fell back on a transient op, so its figures are not valid
 } 0}
 
 test optable-4.4 {an unknown option fails with the usage} -body {
