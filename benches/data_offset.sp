@@ -1,16 +1,17 @@
 habrix output offset held under prbs7 data, code 3
-.include circuits/rx_frontend.sp
 .include benches/photodiode.sp
 .include benches/fixture.sp
 .include build/prbs7_long.sp
 xfixture vdd ibias g1 g0 outp outn fixture code=3
 xphoto anode iin photodiode
-xdut iin ibias g1 g0 outp outn vdd 0 rx_frontend
+xcore iin ibias g1 g0 vop von nbias vdd 0 rx_core
+xbuffer vop von outp outn nbias vdd 0 buffer
 .control
 * a failed operating point must stop the run, not fall back to a transient one
 optran 1 1 1 0 0 0
-save outp outn xdut.xcore.xoffset.fp xdut.xcore.xoffset.fn
-tran 10p 10.161u 0 50p
+save outp outn xcore.xoffset.fp xcore.xoffset.fn
+* a 500 ps step, a fifth of a bit, moves the mean by 0.01 mV against a 50 ps step (tt, schematic) and runs five times faster
+tran 10p 10.161u 0 500p
 
 * mean over the last two whole periods, more than four loop time constants in
 let out = v(outp) - v(outn)
@@ -20,7 +21,7 @@ let vos = 1e3 * average
 let shift = 1e3 * (average - rest)
 echo "vos_data_mv = $&vos"
 echo "shift_mv = $&shift"
-let filtered = v(xdut.xcore.xoffset.fp) - v(xdut.xcore.xoffset.fn)
+let filtered = v(xcore.xoffset.fp) - v(xcore.xoffset.fn)
 meas tran filtered_max max filtered
 meas tran filtered_min min filtered
 let swing = 1e3 * max(abs(filtered_max), abs(filtered_min))

@@ -1,41 +1,45 @@
 habrix phase margins of the return and offset loops, and tia peaking
-.include circuits/rx_frontend.sp
 .include benches/photodiode.sp
 .include benches/fixture.sp
 .param gain=3
 xfixture vdd ibias g1 g0 outp outn fixture code={gain}
 ilight 0 anode dc 20u ac 0
 xphoto anode iin photodiode
-xdut iin ibias g1 g0 outp outn vdd 0 rx_frontend
+xcore iin ibias g1 g0 vop von nbias vdd 0 rx_core
+xbuffer vop von outp outn nbias vdd 0 buffer
 
 * loop probes at the gate resistors
 * a current from out into gate across xrg is a series voltage source of that current times r (norton)
-ireturnv xdut.xcore.xreturn.out xdut.xcore.xreturn.gate dc 0 ac 0
-ireturni 0 xdut.xcore.xreturn.gate dc 0 ac 0
-ioffsetv xdut.xcore.xoffset.out xdut.xcore.xoffset.gate dc 0 ac 0
-ioffseti 0 xdut.xcore.xoffset.gate dc 0 ac 0
+ireturnv xcore.xreturn.out xcore.xreturn.gate dc 0 ac 0
+ireturni 0 xcore.xreturn.gate dc 0 ac 0
+ioffsetv xcore.xoffset.out xcore.xoffset.gate dc 0 ac 0
+ioffseti 0 xcore.xoffset.gate dc 0 ac 0
 
 .control
 * a failed operating point must stop the run, not fall back to a transient one
 optran 1 1 1 0 0 0
 unset units
-save xdut.xcore.vt xdut.xcore.xreturn.out xdut.xcore.xreturn.gate xdut.xcore.xoffset.out xdut.xcore.xoffset.gate
+save xcore.vt xcore.xreturn.out xcore.xreturn.gate xcore.xoffset.out xcore.xoffset.gate
 
 * tia peaking
 alter @ilight[acmag] = 1
 ac dec 100 10meg 10g
-let tia = db(v(xdut.xcore.vt))
+let tia = db(v(xcore.vt))
 let peak = vecmax(tia) - tia[0]
 echo "tia_peak_db = $&peak"
 alter @ilight[acmag] = 0
 
+* probes are named in full and picked by weight, because signoff maps only literal names onto the extracted nets
+set second = 0
 foreach loop return offset
 
   * current injection into the gate
   alter @i{$loop}i[acmag] = 1
   ac dec 100 1 10g
   alter @i{$loop}i[acmag] = 0
-  let drop = v(xdut.xcore.x{$loop}.gate) - v(xdut.xcore.x{$loop}.out)
+  let gate = (1 - $second) * v(xcore.xreturn.gate) + $second * v(xcore.xoffset.gate)
+  let out = (1 - $second) * v(xcore.xreturn.out) + $second * v(xcore.xoffset.out)
+  let drop = gate - out
   set injected = $curplot
 
   * voltage injection
@@ -47,7 +51,8 @@ foreach loop return offset
   * at 1 Hz the gate takes a negligible share of the injected current, so the drop across xrg gives r.
   * with unit currents, 1/(1 + t) = 1 + (vgate_v - vgate_i + vout_i)/r (tian, or middlebrook's double injection).
   let r = real({$injected}.drop[0])
-  let n = v(xdut.xcore.x{$loop}.gate) - {$injected}.drop
+  let gate = (1 - $second) * v(xcore.xreturn.gate) + $second * v(xcore.xoffset.gate)
+  let n = gate - {$injected}.drop
   let t = -n / (r + n)
   let mag = db(t)
   let logf = log10(real(frequency))
@@ -80,6 +85,7 @@ foreach loop return offset
   else
     echo "error: the $loop loop gain does not cross unity between 1 Hz and 10 GHz"
   end
+  set second = 1
 end
 .endc
 .end

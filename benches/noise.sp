@@ -1,12 +1,12 @@
 habrix input-referred noise at every gain code
-.include circuits/rx_frontend.sp
 .include benches/photodiode.sp
 .include benches/fixture.sp
 .param code=0
 xfixture vdd ibias g1 g0 outp outn fixture code={code}
 ilight 0 anode dc 20u ac 1
 xphoto anode iin photodiode
-xdut iin ibias g1 g0 outp outn vdd 0 rx_frontend
+xcore iin ibias g1 g0 vop von nbias vdd 0 rx_core
+xbuffer vop von outp outn nbias vdd 0 buffer
 .control
 * a failed operating point must stop the run, not fall back to a transient one
 optran 1 1 1 0 0 0

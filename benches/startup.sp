@@ -1,13 +1,13 @@
 habrix power-up, 20 uA of photocurrent, code 3
-.include circuits/rx_frontend.sp
 .include benches/photodiode.sp
 .include benches/fixture.sp
 xfixture vdd ibias g1 g0 outp outn fixture code=3 ramp=1u
 ilight 0 anode dc 20u
 xphoto anode iin photodiode
-xdut iin ibias g1 g0 outp outn vdd 0 rx_frontend
+xcore iin ibias g1 g0 vop von nbias vdd 0 rx_core
+xbuffer vop von outp outn nbias vdd 0 buffer
 .control
-save outp outn xdut.xcore.xreturn.out xdut.xcore.xoffset.out
+save outp outn xcore.xreturn.out xcore.xoffset.out
 tran 5n 35u 0 20n
 
 * largest excursion after 30 us, with its sign
@@ -25,6 +25,6 @@ echo "vos_30us_mv = $&worst"
 let outside = time * (abs(out) gt 20)
 let settle_us = 1e6 * vecmax(outside)
 echo "settle_us = $&settle_us"
-wrdata startup.dat out v(xdut.xcore.xreturn.out) v(xdut.xcore.xoffset.out)
+wrdata startup.dat out v(xcore.xreturn.out) v(xcore.xoffset.out)
 .endc
 .end

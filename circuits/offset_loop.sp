@@ -34,7 +34,7 @@ xc2 out vdd sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8 m=9
 xmr ref nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xr5 vdd r5 vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 xm5 ref ref r5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=7.3 ps=11
-* 140 kohm into 1.8 pF keeps the noise of xmr and xm5 off the steering gate above 640 kHz
+* 150 kohm into 1.8 pF keeps the noise of xmr and xm5 off the steering gate above 600 kHz
 xrr ref refg vss sky130_fd_pr__res_high_po w=0.35 l=150
 xcr refg vdd sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8
 

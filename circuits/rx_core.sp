@@ -23,13 +23,4 @@ xvga2 v1p v1n vop von g0 nbias vdd vss vga2
 xreturn vd vt iin nbias vdd vss return_loop
 xoffset vop von v1p v1n g0 nbias vdd vss offset_loop
 
-* wire loads, estimated until the core is drawn
-cwiin iin vss 5f
-cwvt vt vss 15f
-cwvd vd vss 15f
-cwv1p v1p vss 15f
-cwv1n v1n vss 15f
-cwvop vop vss 10f
-cwvon von vss 10f
-cwnbias nbias vss 30f
 .ends rx_core

@@ -96,7 +96,7 @@ proc loops_test::peaking {f0 q} {
 
 # bench on the stand-ins
 
-# the bench with its three includes replaced by the stand-ins
+# the bench with its includes replaced by the stand-ins
 proc loops_test::deck {name parameters} {
     variable bench
     variable stand_in
@@ -117,7 +117,7 @@ proc loops_test::deck {name parameters} {
             append text $line\n
         }
     }
-    set expected {circuits/rx_frontend.sp benches/photodiode.sp benches/fixture.sp}
+    set expected {benches/photodiode.sp benches/fixture.sp}
     if {$includes ne $expected} {
         return -code error "benches/loops.sp includes $includes, not $expected"
     }

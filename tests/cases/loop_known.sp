@@ -14,7 +14,7 @@ csense sense vss {cf}
 * tia, second-order low pass from iin to vt
 * ret_*, off_* and tia_* are left undefined here, because tests/loops.test
 * sets them with .param lines for each run
-.subckt known_core iin vss
+.subckt rx_core iin ibias g1 g0 vop von nbias vdd vss
 rin iin vss 1k
 etia drive vss iin vss 1
 ltia drive mid {tia_l}
@@ -22,18 +22,20 @@ rtia mid vt {tia_r}
 ctia vt vss {tia_c}
 xreturn vss known_loop sign={ret_sign} gm={ret_gm} c={ret_c} ro={ret_ro} r={ret_r} cg={ret_cg} gf={ret_gf} rf={ret_rf} cf={ret_cf}
 xoffset vss known_loop sign={off_sign} gm={off_gm} c={off_c} ro={off_ro} r={off_r} cg={off_cg} gf={off_gf} rf={off_rf} cf={off_cf}
-.ends known_core
-
-* stand-ins for the bench includes
-.subckt rx_frontend iin ibias g1 g0 outp outn vdd vss
-xcore iin vss known_core
 rbias ibias vss 1k
 rg1 g1 vss 1k
 rg0 g0 vss 1k
+rvop vop vss 1k
+rvon von vss 1k
+rnbias nbias vss 1k
+rvdd vdd vss 1k
+.ends rx_core
+
+* stand-ins for the bench includes and the cells
+.subckt buffer inp inn outp outn nbias vdd vss
 routp outp vss 1k
 routn outn vss 1k
-rvdd vdd vss 1k
-.ends rx_frontend
+.ends buffer
 
 .subckt photodiode anode iin
 rpd anode iin 1
