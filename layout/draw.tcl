@@ -98,6 +98,11 @@ proc rounded {value} {
     return [expr {round($value * 1000) / 1000.0}]
 }
 
+proc midpoint {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
 proc shifted {rect dx dy} {
     lassign $rect x1 y1 x2 y2
     return [lmap v [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]] {rounded $v}]

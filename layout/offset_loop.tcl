@@ -1,10 +1,5 @@
 namespace eval offset {}
 
-proc offset::middle {box} {
-    lassign $box x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-
 # mcon ties on a ring side under a metal1 bar
 proc offset::ties {y args} {
     foreach x $args {
@@ -45,9 +40,165 @@ proc offset::riser {name x y height} {
     pin $name metal2 [expr {$x - 0.5}] $top [expr {$x + 0.5}] $height
 }
 
+# up on metal2 to a turn, across on metal3 to a pin column, then a riser
+proc offset::dogleg {name x y turn column height} {
+    vwire metal2 $x 0.3 $y $turn
+    via metal2 metal3 $x $turn
+    hwire metal3 $turn 0.4 $x $column
+    via metal2 metal3 $column $turn
+    offset::riser $name $column $turn $height
+}
+
+proc steering {} {
+    load steering
+    set width 51
+    set height 32
+    set nmos sky130_fd_pr__nfet_01v8
+    set nlvt sky130_fd_pr__nfet_01v8_lvt
+    set poly sky130_fd_pr__res_high_po_0p35
+
+    # rails
+    pin vss metal1 0 0 $width 2
+    pin vdd metal1 0 3 $width 5
+
+    # ring bar into vss
+    set ring 6.265
+    hwire metal1 $ring 0.29 1.5 45.225
+    foreach x {13.38 43.075} {
+        vwire metal2 $x 0.3 1 $ring
+        via metal1 metal2 $x 1
+        via metal1 metal2 $x $ring
+    }
+
+    # input filter resistors
+    set filter {w 0.35 l 20.79 nx 4 snake 1}
+    set rfp [device xrfp $poly 1 6 $filter]
+    set rfn [device xrfn $poly 7.76 6 $filter]
+    offset::ties $ring 3.25 10.01
+    lassign [dict get $rfp ends] sensep_end fp_end
+    lassign [dict get $rfn ends] fn_end sensen_end
+    foreach end [list $sensep_end $fp_end $fn_end $sensen_end] {
+        via locali metal2 {*}[midpoint $end]
+    }
+    offset::riser sensep {*}[midpoint $sensep_end] $height
+    offset::riser sensen {*}[midpoint $sensen_end] $height
+
+    # fp and fn over to the right, clear of the fast pins
+    offset::dogleg fp {*}[midpoint $fp_end] 22.6 47.75 $height
+    offset::dogleg fn {*}[midpoint $fn_end] 24.6 49.75 $height
+
+    # steering row, mirrored about xmsw
+    set steer 28.625
+    set rda [device xrda sky130_fd_pr__res_high_po_1p41 14.5 6 {w 1.41 l 2.6}]
+    set ms1 [device xms1 $nlvt 18.57 6 {w 5 l 0.5 nf 2 botc 0}]
+    set mt1 [device xmt1 $nmos 22.82 6 {w 9.5 l 0.5 nf 2 botc 0}]
+    set msw [device xmsw $nmos 27.57 6 {w 4 l 0.15 botc 0}]
+    set mt2 [device xmt2 $nmos 31.18 6 {w 9.5 l 0.5 nf 2 botc 0}]
+    set ms2 [device xms2 $nlvt 35.43 6 {w 5 l 0.5 nf 2 botc 0}]
+    set rdb [device xrdb sky130_fd_pr__res_high_po_1p41 39.68 6 {w 1.41 l 2.6}]
+    offset::grounded $mt1 [dict get $mt1 source]
+    offset::grounded $mt2 [dict get $mt2 source]
+    offset::ties $ring 16.035 20.195 {*}[dict get $mt1 source] $steer {*}[dict get $mt2 source] 37.055 41.215
+
+    # ss1 and ss2, low on the stripes
+    # straight resistors come with metal1 on their end contacts, snakes do not
+    foreach {rd ms mt} [list $rda $ms1 $mt1 $rdb $ms2 $mt2] {
+        lassign [midpoint [lindex [dict get $rd ends] 0]] x y
+        via metal1 metal2 $x $y
+        foreach s [concat [dict get $ms source] [dict get $mt drain]] {
+            via metal1 metal2 $s $y
+        }
+        hwire metal2 $y 0.3 $x [dict get $mt drain]
+    }
+
+    # injp and injn
+    foreach {ms name} [list $ms1 injp $ms2 injn] {
+        set x [dict get $ms drain]
+        via metal1 metal2 $x 11.2
+        offset::riser $name $x 11.2 $height
+    }
+
+    # gate bars carried out past the rings, since a via over l = 0.5 fingers
+    # would crowd the stripes below
+    set tail_gate [dict get $mt1 gate]
+    offset::gates $mt1 0.5 {} 26.725
+    offset::gates $mt2 0.5 30.525
+    foreach x {26.725 30.525} {
+        via metal1 metal3 $x $tail_gate
+    }
+    hwire metal3 $tail_gate 0.4 26.725 43.75
+    via metal2 metal3 43.75 $tail_gate
+    offset::riser nbias 43.75 $tail_gate $height
+
+    # steering gates
+    set steer_gate [dict get $ms1 gate]
+    offset::gates $ms1 0.5 18.225
+    via metal1 metal2 18.225 $steer_gate
+    offset::dogleg gate 18.225 $steer_gate 18.6 40 $height
+    offset::gates $ms2 0.5 {} 39.225
+    via metal1 metal2 39.225 $steer_gate
+    offset::dogleg refg 39.225 $steer_gate 17.6 42 $height
+
+    # gain switch resistor above xmsw
+    set rdt [device xrdt sky130_fd_pr__res_high_po_0p69 27.23 12.5 {w 0.69 l 11.5}]
+    lassign [dict get $rdt ends] da_end db_end
+    vwire metal1 27.975 0.23 11.525 12.765
+    offset::ties 11.525 27.975
+    offset::ties 12.765 27.975
+
+    # da on metal3
+    set da_x [dict get $msw source]
+    lassign [midpoint [lindex [dict get $rda ends] 1]] x y
+    via metal1 metal3 $x $y
+    vwire metal3 $x 0.4 7.5 $y
+    via metal1 metal3 $da_x 7.5
+    hwire metal3 7.5 0.4 $x $da_x
+    lassign [midpoint $da_end] x y
+    vwire metal3 $da_x 0.4 7.5 $y
+    via metal1 metal3 $x $y
+
+    # db on metal2
+    set db_x [dict get $msw drain]
+    via metal1 metal2 $db_x 9.5
+    lassign [midpoint [lindex [dict get $rdb ends] 1]] x y
+    hwire metal2 9.5 0.3 $db_x $x
+    vwire metal2 $x 0.3 9.5 $y
+    via metal1 metal2 $x $y
+    lassign [midpoint $db_end] x y
+    via metal1 metal2 $x $y
+    hwire metal2 $y 0.3 $x 29.425
+    vwire metal2 29.425 0.3 9.5 $y
+
+    # g0 inverter
+    set mn [device xmin $nmos 43.425 6 {w 0.42 l 0.15 botc 0}]
+    set mp [device xmip sky130_fd_pr__pfet_01v8 46.525 6 {w 0.84 l 0.15 botc 0}]
+    offset::grounded $mn [dict get $mn source]
+    offset::ties $ring 44.48
+    offset::grounded $mp [dict get $mp drain]
+    hwire metal1 $ring 0.29 46.825 48.325
+    offset::ties $ring 47.58
+    via metal1 metal2 47.125 $ring
+    vwire metal2 47.125 0.3 4 $ring
+    via metal1 metal2 47.125 4
+    hwire metal1 6.95 0.23 [dict get $mn drain] [dict get $mp source]
+    hwire metal1 [dict get $mn gate] 0.23 [dict get $mn finger] 45.725
+    vwire metal1 45.725 0.23 [dict get $mn gate] 8.6
+    hwire metal1 [dict get $mp gate] 0.23 45.725 [dict get $mp finger]
+    via metal1 metal2 45.725 8.6
+    offset::riser g0 45.725 8.6 $height
+
+    # g0b to the switch gate
+    set switch_gate [dict get $msw gate]
+    offset::gates $msw 0.15 {} 30.325
+    via metal1 metal3 30.325 $switch_gate
+    hwire metal3 $switch_gate 0.4 30.325 46.025
+    vwire metal3 46.025 0.4 6.95 $switch_gate
+    via metal1 metal3 46.025 6.95
+}
+
 proc offset_loop {} {
     load offset_loop
-    set width 207
+    set width 183
     set height 104.5
     set nmos sky130_fd_pr__nfet_01v8
     set nlvt sky130_fd_pr__nfet_01v8_lvt
@@ -62,20 +213,18 @@ proc offset_loop {} {
     # supply spines left of the ota
     set vss_x 30
     set vdd_x 30.8
-    vwire metal2 $vss_x 0.4 1 60.685
+    vwire metal2 $vss_x 0.4 1 58.135
     vwire metal2 $vdd_x 0.4 4 63
     via metal1 metal2 $vss_x 1
     via metal1 metal2 $vdd_x 4
 
     # bottom row ring bar
     set ring 6.265
-    hwire metal1 $ring 0.29 $vss_x 103.1
+    hwire metal1 $ring 0.29 $vss_x 76
     via metal1 metal2 $vss_x $ring
-    foreach x {70 100.95} {
-        vwire metal2 $x 0.3 1 $ring
-        via metal1 metal2 $x 1
-        via metal1 metal2 $x $ring
-    }
+    vwire metal2 70 0.3 1 $ring
+    via metal1 metal2 70 1
+    via metal1 metal2 70 $ring
 
     # ota tail and reference sink
     set center 51
@@ -92,7 +241,7 @@ proc offset_loop {} {
 
     # nbias bus
     set nbias_y 15.5
-    hwire metal3 $nbias_y 0.4 29 88.4
+    hwire metal3 $nbias_y 0.4 29 [expr {$center - 0.5}]
     via metal2 metal3 29 $nbias_y
     offset::riser nbias 29 $nbias_y $height
     foreach {mos x} [list $mt [expr {$center - 0.5}] $mr 33.445] {
@@ -108,11 +257,11 @@ proc offset_loop {} {
     lassign [dict get $rsp ends] sp_end tail_p
     lassign [dict get $rsn ends] tail_n sn_end
     foreach end [list $sp_end $tail_p $tail_n $sn_end] {
-        via locali metal2 {*}[offset::middle $end]
+        via locali metal2 {*}[midpoint $end]
     }
-    lassign [offset::middle $sp_end] sp_x end_y
-    lassign [offset::middle $sn_end] sn_x
-    hwire metal2 $end_y 0.3 [lindex [offset::middle $tail_p] 0] [lindex [offset::middle $tail_n] 0]
+    lassign [midpoint $sp_end] sp_x end_y
+    lassign [midpoint $sn_end] sn_x
+    hwire metal2 $end_y 0.3 [lindex [midpoint $tail_p] 0] [lindex [midpoint $tail_n] 0]
     vwire metal2 $tail_x 0.3 12.2 $end_y
     hwire metal1 16.265 0.29 $vss_x 60.6
     via metal1 metal2 $vss_x 16.265
@@ -227,18 +376,18 @@ proc offset_loop {} {
     set rr [device xrr $poly $rr_x 46 {w 0.35 l 12.73 nx 12 snake 1}]
     foreach {r strap_y} [list $r5 41.7 $r3 42.6 $r4 42.6] {
         lassign [dict get $r ends] source_end supply_end
-        lassign [offset::middle $source_end] x y
+        lassign [midpoint $source_end] x y
         via locali metal2 $x $y
         vwire metal2 $x 0.3 $strap_y $y
-        lassign [offset::middle $supply_end] x y
+        lassign [midpoint $supply_end] x y
         via locali metal1 $x $y
         vwire metal1 $x 0.23 44.075 $y
     }
     lassign [dict get $rr ends] ref_end refg_end
-    lassign [offset::middle $ref_end] x y
+    lassign [midpoint $ref_end] x y
     via locali metal2 $x $y
     vwire metal2 $x 0.3 $ref_y $y
-    lassign [offset::middle $refg_end] refg_x refg_y
+    lassign [midpoint $refg_end] refg_x refg_y
     via locali metal3 $refg_x $refg_y
 
     # upper resistor rings
@@ -259,8 +408,9 @@ proc offset_loop {} {
     vwire metal2 $refg_x 0.3 $refg_y 60.2
     via metal2 metal4 $refg_x 60.2
     vwire metal4 $refg_x 1.0 60.2 [expr {[lindex $plate 1] + 1}]
-    hwire metal3 $refg_y 0.4 $refg_x 97.1
-    vwire metal3 97.1 0.4 12.015 $refg_y
+    hwire metal3 $refg_y 0.4 $refg_x 77
+    via metal2 metal3 77 $refg_y
+    offset::riser refg 77 $refg_y $height
 
     # input filter capacitor below the fn and fp lines
     set cf [device xcf $mim 3 8 {w 22.4 l 22.4}]
@@ -269,141 +419,16 @@ proc offset_loop {} {
     vwire metal4 20 1.0 [expr {[lindex $plate 3] - 1}] $fp_y
     via metal3 metal4 20 $fp_y
 
-    # input filter resistors
-    set filter {w 0.35 l 20.79 nx 4 snake 1}
-    set rfp [device xrfp $poly 9.5 38.5 $filter]
-    set rfn [device xrfn $poly 16.26 38.5 $filter]
-    lassign [dict get $rfp ends] sensep_end fp_end
-    lassign [dict get $rfn ends] fn_end sensen_end
-    foreach end [list $sensep_end $fp_end $fn_end $sensen_end] {
-        via locali metal2 {*}[offset::middle $end]
-    }
-    lassign [offset::middle $fp_end] x filter_y
-    vwire metal2 $x 0.3 $fp_y $filter_y
-    via metal2 metal3 $x $fp_y
-    lassign [offset::middle $fn_end] x
-    vwire metal2 $x 0.3 $fn_y $filter_y
-    via metal2 metal3 $x $fn_y
-    hwire metal1 60.685 0.29 10 $vss_x
-    via metal1 metal2 $vss_x 60.685
-    offset::ties 60.685 11.75 18.51
-
     # filter pins
     via metal2 metal3 4 $fn_y
     via metal2 metal3 6 $fp_y
-    hwire metal2 $filter_y 0.3 8 [lindex [offset::middle $sensep_end] 0]
-    hwire metal2 $filter_y 0.3 [lindex [offset::middle $sensen_end] 0] 22.5
     offset::riser fn 4 $fn_y $height
     offset::riser fp 6 $fp_y $height
-    offset::riser sensep 8 $filter_y $height
-    offset::riser sensen 22.5 $filter_y $height
-
-    # steering row, mirrored about xmsw
-    set steer 86.5
-    set rda [device xrda sky130_fd_pr__res_high_po_1p41 72.375 6 {w 1.41 l 2.6}]
-    set ms1 [device xms1 $nlvt 76.445 6 {w 5 l 0.5 nf 2 botc 0}]
-    set mt1 [device xmt1 $nmos 80.695 6 {w 9.5 l 0.5 nf 2 botc 0}]
-    set msw [device xmsw $nmos 85.445 6 {w 4 l 0.15 botc 0}]
-    set mt2 [device xmt2 $nmos 89.055 6 {w 9.5 l 0.5 nf 2 botc 0}]
-    set ms2 [device xms2 $nlvt 93.305 6 {w 5 l 0.5 nf 2 botc 0}]
-    set rdb [device xrdb sky130_fd_pr__res_high_po_1p41 97.555 6 {w 1.41 l 2.6}]
-    offset::grounded $mt1 [dict get $mt1 source]
-    offset::grounded $mt2 [dict get $mt2 source]
-    offset::ties $ring 73.91 78.07 {*}[dict get $mt1 source] $steer {*}[dict get $mt2 source] 94.93 99.09
-
-    # ss1 and ss2, low on the stripes
-    # straight resistors come with metal1 on their end contacts, snakes do not
-    foreach {rd ms mt} [list $rda $ms1 $mt1 $rdb $ms2 $mt2] {
-        lassign [offset::middle [lindex [dict get $rd ends] 0]] x y
-        via metal1 metal2 $x $y
-        foreach s [concat [dict get $ms source] [dict get $mt drain]] {
-            via metal1 metal2 $s $y
-        }
-        hwire metal2 $y 0.3 $x [dict get $mt drain]
-    }
-
-    # injp and injn
-    foreach {ms name} [list $ms1 injp $ms2 injn] {
-        set x [dict get $ms drain]
-        via metal1 metal2 $x 11.2
-        offset::riser $name $x 11.2 $height
-    }
-
-    # gate bars carried out past the rings, since a via over l = 0.5 fingers
-    # would crowd the stripes below
-    set tail_gate [dict get $mt1 gate]
-    offset::gates $mt1 0.5 {} 84.6
-    offset::gates $mt2 0.5 88.4
-    foreach x {84.6 88.4} {
-        via metal1 metal3 $x $tail_gate
-        vwire metal3 $x 0.4 $nbias_y $tail_gate
-    }
-    offset::gates $ms1 0.5 76.1
-    via metal1 metal2 76.1 [dict get $ms1 gate]
-    offset::gates $ms2 0.5 {} 97.1
-    via metal1 metal3 97.1 [dict get $ms2 gate]
-
-    # gain switch resistor above xmsw
-    set rdt [device xrdt sky130_fd_pr__res_high_po_0p69 85.105 12.5 {w 0.69 l 11.5}]
-    lassign [dict get $rdt ends] da_end db_end
-    vwire metal1 85.85 0.23 11.525 12.765
-    offset::ties 11.525 85.85
-    offset::ties 12.765 85.85
-
-    # da on metal3
-    set da_x [dict get $msw source]
-    lassign [offset::middle [lindex [dict get $rda ends] 1]] x y
-    via metal1 metal3 $x $y
-    vwire metal3 $x 0.4 7.5 $y
-    via metal1 metal3 $da_x 7.5
-    hwire metal3 7.5 0.4 $x $da_x
-    lassign [offset::middle $da_end] x y
-    vwire metal3 $da_x 0.4 7.5 $y
-    via metal1 metal3 $x $y
-
-    # db on metal2
-    set db_x [dict get $msw drain]
-    via metal1 metal2 $db_x 9.5
-    lassign [offset::middle [lindex [dict get $rdb ends] 1]] x y
-    hwire metal2 9.5 0.3 $db_x $x
-    vwire metal2 $x 0.3 9.5 $y
-    via metal1 metal2 $x $y
-    lassign [offset::middle $db_end] x y
-    via metal1 metal2 $x $y
-    hwire metal2 $y 0.3 $x 87.3
-    vwire metal2 87.3 0.3 9.5 $y
-
-    # g0 inverter
-    set mn [device xmin $nmos 101.3 6 {w 0.42 l 0.15 botc 0}]
-    set mp [device xmip sky130_fd_pr__pfet_01v8 104.4 6 {w 0.84 l 0.15 botc 0}]
-    offset::grounded $mn [dict get $mn source]
-    offset::ties $ring 102.355
-    offset::grounded $mp [dict get $mp drain]
-    hwire metal1 $ring 0.29 104.7 106.2
-    offset::ties $ring 105.455
-    via metal1 metal2 105 $ring
-    vwire metal2 105 0.3 4 $ring
-    via metal1 metal2 105 4
-    hwire metal1 6.95 0.23 [dict get $mn drain] [dict get $mp source]
-    hwire metal1 [dict get $mn gate] 0.23 [dict get $mn finger] 103.6
-    vwire metal1 103.6 0.23 [dict get $mn gate] 8.6
-    hwire metal1 [dict get $mp gate] 0.23 103.6 [dict get $mp finger]
-    via metal1 metal2 103.6 8.6
-    offset::riser g0 103.6 8.6 $height
-
-    # g0b to the switch gate
-    set switch_gate [dict get $msw gate]
-    offset::gates $msw 0.15 {} 88.2
-    via metal1 metal3 88.2 $switch_gate
-    hwire metal3 $switch_gate 0.4 88.2 103.9
-    vwire metal3 103.9 0.4 6.95 $switch_gate
-    via metal1 metal3 103.9 6.95
 
     # gate resistor
     set rg [device xrg $poly 75.095 19 {w 0.35 l 9.08}]
     lassign [dict get $rg ends] gate_end out_end
-    lassign [offset::middle $gate_end] x y
-    vwire metal2 $x 0.3 [dict get $ms1 gate] $y
+    lassign [midpoint $gate_end] x y
     via metal1 metal2 $x $y
     hwire metal2 $y 0.3 74 $x
     offset::riser gate 74 $y $height
@@ -412,7 +437,7 @@ proc offset_loop {} {
 
     # out line
     set out_y 37.0
-    lassign [offset::middle $out_end] x y
+    lassign [midpoint $out_end] x y
     via metal1 metal3 $x $y
     vwire metal3 $x 0.4 $y $out_y
     via metal2 metal3 $out_x $out_y
@@ -421,16 +446,16 @@ proc offset_loop {} {
     offset::riser out 80.5 $out_y $height
 
     # c2, bottom plates merged into vdd
-    set c2 [device xc2 $mim 108 6 {w 29.8 l 29.8 nx 3 ny 3}]
+    set c2 [device xc2 $mim 84 6 {w 29.8 l 29.8 nx 3 ny 3}]
     lassign [dict get $c2 bbox] x1 y1 x2 y2
     rect metal3 $x1 $y1 $x2 $y2
-    vwire metal3 110 1.0 4 $y1
-    via metal1 metal3 110 4
+    vwire metal3 86 1.0 4 $y1
+    via metal1 metal3 86 4
 
     # c2 top plates bussed above the array
     set bar_y [expr {$y2 + 0.9}]
     foreach plate [lrange [dict get $c2 top] end-2 end] {
-        lassign [offset::middle $plate] x
+        lassign [midpoint $plate] x
         vwire metal4 $x 2.0 [lindex $plate 3] [expr {$bar_y - 0.6}]
     }
     hwire metal4 $bar_y 0.8 80.5 $x

@@ -10,6 +10,7 @@ vga1
 vga2
 offset_loop
 bias
+steering
 
 cellname create rx_core
 load rx_core
@@ -22,6 +23,7 @@ set blocks {
     xtias    tia_pair
     xvga1    vga1
     xvga2    vga2
+    xsteer   steering
     xoffset  offset_loop
 }
 set x 0
@@ -56,22 +58,28 @@ proc pin_x {instance name} {
 }
 
 # nets between blocks, each on its own metal3 track
-# the low band runs just above the return loop, the tias and vga1, the high band above every block
+# the vga band runs just above the vgas and the steering cell, the tia band above it and the return loop,
+# and the slow nets go over every block to the offset integrator
 # thin wires at a wide pitch keep the load on the vga outputs down, which sets the bandwidth
-set band(low) [expr {max($height(xreturn), $height(xtias), $height(xvga1)) + 3}]
-set band(high) [expr {$top + 3.5}]
 set pitch 3
 set wide 0.5
+set band(vga) [expr {max($height(xvga1), $height(xvga2), $height(xsteer)) + 3}]
+set band(tia) [expr {max($band(vga) + 5 * $pitch, $height(xreturn) + 3)}]
+set band(top) [expr {$top + 3.5}]
 set nets {
-    iin    low  0  {xtias iin xreturn iin}
-    vt     low  1  {xtias vt xreturn sensen xvga1 inn}
-    vd     low  2  {xtias vd xreturn sensep xvga1 inp}
-    v1p    high 0  {xvga1 outp xvga2 inp xoffset injp}
-    v1n    high 1  {xvga1 outn xvga2 inn xoffset injn}
-    vop    high 2  {xvga2 outp xoffset sensep}
-    von    high 3  {xvga2 outn xoffset sensen}
-    g0     high 4  {xvga2 g0 xoffset g0}
-    nbias  high 5  {xbias nbias xreturn nbias xvga1 nbias xvga2 nbias xoffset nbias}
+    v1p    vga  0  {xvga1 outp xvga2 inp xsteer injp}
+    v1n    vga  1  {xvga1 outn xvga2 inn xsteer injn}
+    vop    vga  2  {xvga2 outp xsteer sensep}
+    von    vga  3  {xvga2 outn xsteer sensen}
+    g0     vga  4  {xvga2 g0 xsteer g0}
+    iin    tia  0  {xtias iin xreturn iin}
+    vt     tia  1  {xtias vt xreturn sensen xvga1 inn}
+    vd     tia  2  {xtias vd xreturn sensep xvga1 inp}
+    nbias  top  0  {xbias nbias xreturn nbias xvga1 nbias xvga2 nbias xsteer nbias xoffset nbias}
+    fp     top  1  {xsteer fp xoffset fp}
+    fn     top  2  {xsteer fn xoffset fn}
+    gate   top  3  {xsteer gate xoffset gate}
+    refg   top  4  {xsteer refg xoffset refg}
 }
 set ports {iin g0 vop von nbias}
 foreach {net level index pins} $nets {

@@ -4,9 +4,9 @@ proc tia_pair {} {
 
     # device outlines, neighbouring pmos share a ring side
     set pmos {w 8 l 0.35 nf 4 botc 0 viagb 100}
-    set nmos {w 3 l 0.15 nf 1 topc 0 viagt 100}
+    set nmos {w 3.3 l 0.18 nf 1 topc 0 viagt 100}
     set pwide 4.23
-    set nwide 2.11
+    set nwide 2.14
     set pitch [expr {$pwide - 0.53}]
     set rwide 3.07
     set cwide 4.26

@@ -54,11 +54,6 @@ proc vga::strap {xs y {reach {}}} {
     }
 }
 
-proc vga::center {box} {
-    lassign $box x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-
 # vss bar on metal1 over the bottom side of guard rings, tied to the side trunks it reaches
 proc vga::ring_tie {y x1 x2} {
     variable trunks
@@ -185,8 +180,8 @@ proc vga::stage {name gain sizes} {
     ring_tie $ring 0.3 [expr {$width - 0.3}]
     gates $msw [dict get $switch l]
     lassign [dict get $msw stripe] stripe_bottom stripe_top
-    lassign [center [lindex [dict get $rdp ends] 0]] dp_x dp_y
-    lassign [center [lindex [dict get $rdn ends] 0]] dn_x dn_y
+    lassign [midpoint [lindex [dict get $rdp ends] 0]] dp_x dp_y
+    lassign [midpoint [lindex [dict get $rdn ends] 0]] dn_x dn_y
     set dn_high [expr {$stripe_top - 0.6}]
     strap [dict get $msw source] $dp_y $dp_x
     via metal1 metal2 $dp_x $dp_y
@@ -198,12 +193,12 @@ proc vga::stage {name gain sizes} {
     via metal1 metal2 $dn_x $dn_y
 
     # segment ends climb side by side on metal3
-    lassign [center $segment_high] x y
+    lassign [midpoint $segment_high] x y
     via metal1 metal3 $x $y
     rect metal3 [expr {$middle - 1.1}] [expr {$y - 0.25}] $x [expr {$y + 0.25}]
     rect metal3 [expr {$middle - 1.1}] [expr {$y - 0.25}] [expr {$middle - 0.6}] $dp_y
     via metal2 metal3 [expr {$middle - 0.85}] $dp_y
-    lassign [center $segment_low] x y
+    lassign [midpoint $segment_low] x y
     via metal1 metal3 $x $y
     rect metal3 $x [expr {$y - 0.25}] [expr {$middle + 1.1}] [expr {$y + 0.25}]
     rect metal3 [expr {$middle + 0.6}] [expr {$y - 0.25}] [expr {$middle + 1.1}] $dn_high
@@ -260,7 +255,7 @@ proc vga::stage {name gain sizes} {
         foreach drain [concat $drains $y] {
             via metal2 metal3 $x $drain
         }
-        lassign [center [lindex [dict get $end ends] 1]] end_x end_y
+        lassign [midpoint [lindex [dict get $end ends] 1]] end_x end_y
         via metal1 metal3 $end_x $end_y
     }
 
@@ -271,11 +266,11 @@ proc vga::stage {name gain sizes} {
         set mirror [expr {$side > 0 ? 0 : $width}]
         set x [expr {$mirror + $side * $output_x}]
         set vdd [expr {$mirror + $side * $vdd_x}]
-        lassign [center [lindex [dict get $r ends] 0]] end_x end_y
+        lassign [midpoint [lindex [dict get $r ends] 0]] end_x end_y
         via metal1 metal3 $end_x $end_y
         rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] $trunk_top
         via metal2 metal3 $x $y
-        lassign [center [lindex [dict get $r ends] 1]] end_x end_y
+        lassign [midpoint [lindex [dict get $r ends] 1]] end_x end_y
         via metal1 metal2 $end_x $end_y
         rect metal2 [expr {min($end_x, $vdd) - 0.2}] [expr {$end_y - 0.2}] [expr {max($end_x, $vdd) + 0.2}] [expr {$end_y + 0.2}]
         via metal2 metal3 $vdd $end_y
@@ -285,7 +280,7 @@ proc vga::stage {name gain sizes} {
     ring_tie $ring [expr {$width - $margin - $load_width}] [expr {$width - 0.3}]
 
     if {[dict exists $sizes cap]} {
-        set end_y [lindex [center [lindex [dict get $rlp ends] 0]] 1]
+        set end_y [lindex [midpoint [lindex [dict get $rlp ends] 0]] 1]
         switched_load $middle $load_y $end_y $output_x $gain_x [dict get $sizes cap] [dict get $sizes capswitch]
     }
 

@@ -1,4 +1,4 @@
-# tclsh scripts/results.tcl ?-table FILE? ?-readme FILE?
+# tclsh scripts/results.tcl ?-table FILE? ?-readme FILE? ?-config FILE?
 # copies the results table of the last sign-off run into the readme
 
 proc fail {message} {
@@ -6,7 +6,7 @@ proc fail {message} {
     exit 1
 }
 
-set options [dict create -table build/signoff/habrix/spec/table.md -readme README.md]
+set options [dict create -table build/signoff/habrix/spec/table.md -readme README.md -config signoff/habrix.toml]
 foreach {name value} $argv {
     if {![dict exists $options $name]} {
         fail "unknown option '$name'"
@@ -25,6 +25,43 @@ if {[llength $lines] < 3 || ![string match "| Row | Limit | Worst |*" [lindex $l
     fail "$table does not start with the sign-off table header"
 }
 
+# cells of the configuration, drawn or schematic
+# signoff calls a row "on the schematic" while any cell of its bench is a schematic, so the
+# source names each cell, because every transistor testbench holds both rx_core and the buffer
+if {[catch {open [dict get $options -config]} channel]} {
+    fail "cannot read [dict get $options -config]"
+}
+set drawn {}
+set plain {}
+set cell ""
+foreach line [split [read $channel] \n] {
+    if {[regexp {^\s*\[\[?([^\]]+)\]\]?\s*$} $line -> section]} {
+        if {$cell ne ""} {
+            if {$layout} {lappend drawn $cell} else {lappend plain $cell}
+        }
+        set cell ""
+        set layout 0
+        set inside [expr {$section eq "cell"}]
+        continue
+    }
+    if {[info exists inside] && $inside} {
+        regexp {^\s*name\s*=\s*"([^"]+)"} $line -> cell
+        if {[regexp {^\s*layout\s*=\s*"[^"]+"} $line]} {
+            set layout 1
+        }
+    }
+}
+close $channel
+if {$cell ne ""} {
+    if {$layout} {lappend drawn $cell} else {lappend plain $cell}
+}
+if {[llength $drawn] + [llength $plain] == 0} {
+    fail "no cells in [dict get $options -config]"
+}
+set transistors [join [concat \
+        [lmap name $drawn {string cat "extracted " $name}] \
+        [lmap name $plain {string cat "schematic " $name}]] ", "]
+
 # source of each figure, from the status words
 set rows {}
 foreach line [lrange $lines 2 end] {
@@ -35,7 +72,12 @@ foreach line [lrange $lines 2 end] {
     lassign $cells row limit worst unit where least greatest status
     switch -glob -- $status {
         "*extracted*" {set source "extracted layout"}
-        "*schematic*" {set source "schematic"}
+        "*schematic*" {
+            set source $transistors
+            if {[llength $drawn] > 0} {
+                set status [string map {" on the schematic" ""} $status]
+            }
+        }
         "*model*" {set source "model"}
         "not measured" {set source "not built"}
         default {set source "see status"}
