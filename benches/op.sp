@@ -27,12 +27,13 @@ let i_return_ua = 1e6*(abs(@m.xcore.xreturn.xmpb.msky130_fd_pr__pfet_01v8[id]) +
 let i_offset_ua = 1e6*(@m.xcore.xoffset.xmt.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xoffset.xmr.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xoffset.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xoffset.xmt2.msky130_fd_pr__nfet_01v8[id])
 let int1_out_mv = 1000*v(xcore.xreturn.out)
 let int2_out_mv = 1000*v(xcore.xoffset.out)
-print vt_mv vd_mv idd_ma i_tia_ua i_dummy_ua i_vga1_ua i_vga2_ua i_buffer_ua i_return_ua i_offset_ua int1_out_mv int2_out_mv
+let out_mv = 500*(v(outp) + v(outn))
+print vt_mv vd_mv idd_ma i_tia_ua i_dummy_ua i_vga1_ua i_vga2_ua i_buffer_ua i_return_ua i_offset_ua int1_out_mv int2_out_mv out_mv
 destroy all
 
 * margins over one prbs7 period from the operating point
 * each is vds less vdsat, or the distance of an integrator output to the nearer end of its window, at its lowest
-save xcore.vt xcore.xreturn.out xcore.xreturn.r4 xcore.xreturn.sn xcore.xoffset.out xcore.xoffset.sn xcore.xoffset.r4
+save outp outn xcore.vt xcore.xreturn.out xcore.xreturn.r4 xcore.xreturn.sn xcore.xoffset.out xcore.xoffset.sn xcore.xoffset.r4
 save @m.xcore.xreturn.xm4.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xreturn.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xoffset.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xoffset.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xcore.xvga1.xmtp.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xvga1.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xcore.xvga1.xmtn.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xvga1.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
@@ -61,6 +62,11 @@ meas tran vt_high max v(xcore.vt)
 let vt_low_mv = 1000*vt_low
 let vt_high_mv = 1000*vt_high
 print vt_low_mv vt_high_mv
+meas tran out_low min v(outn)
+meas tran out_high max v(outp)
+let out_low_mv = 1000*out_low
+let out_high_mv = 1000*out_high
+print out_low_mv out_high_mv
 
 * integrator windows, mirror and input device saturated
 let int1_low = v(xcore.xreturn.r4) + @m.xcore.xreturn.xm4.msky130_fd_pr__nfet_01v8[vdsat]

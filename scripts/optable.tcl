@@ -10,6 +10,7 @@ namespace eval optable {
         vd_mv        "dummy output vd (mV)"      %.0f
         int1_out_mv  "integrator 1 output (mV)"  %.0f
         int2_out_mv  "integrator 2 output (mV)"  %.0f
+        out_mv       "buffer output (mV)"        %.0f
         idd_ma       "supply current (mA)"       %.2f
     }
     variable currents {
@@ -40,6 +41,8 @@ namespace eval optable {
     variable swing {
         vt_low_mv   "lowest vt (mV)"   %.0f
         vt_high_mv  "highest vt (mV)"  %.0f
+        out_low_mv  "lowest buffer output (mV)"  %.0f
+        out_high_mv  "highest buffer output (mV)"  %.0f
     }
 
     variable usage "usage: tclsh scripts/optable.tcl ?-logs DIR? ?-out FILE?"
@@ -269,7 +272,8 @@ design holds each to. A lowest figure below its aim is marked short.
     append text [table [list Margin Aim {*}$corners Lowest] \
             [margin_rows $logs $corners]] \n
     append text {
-The TIA output moves over this range during the run:
+The TIA output and the buffer outputs move over these ranges during the run,
+each buffer output about the rest level above:
 
 }
     append text [table [list Figure {*}$corners] \

@@ -87,7 +87,7 @@ test optable-2.1 {a typical-corner log gives its figures} -body {
     set figures [optable::read_log [optable_test::case op_known.log]]
     list [dict size $figures] [dict get $figures vga2_tail_mv] \
             [dict get $figures i_return_ua] [dict get $figures vt_low_mv]
-} -result {28 4.0025436772e+02 4.4398867533e+00 9.8006420000e+02}
+} -result {31 4.4288687104e+02 4.4398864423e+00 9.8107400000e+02}
 
 test optable-2.2 {margins with their lowest corner, one short of its aim} -body {
     set known [optable::read_log [optable_test::case op_known.log]]
@@ -96,7 +96,7 @@ test optable-2.2 {margins with their lowest corner, one short of its aim} -body 
     dict set low int1_window_mv 151.0
     set rows [optable::margin_rows [dict create tt $known ss_cold $low] {tt ss_cold}]
     list [lindex $rows 0] [lindex $rows 8]
-} -result {{{integrator 1 window} 150 369 151 {151 (ss_cold)}} {{vga2 tails} 50 400 31 {31 (ss_cold) short}}}
+} -result {{{integrator 1 window} 150 369 151 {151 (ss_cold)}} {{vga2 tails} 50 443 31 {31 (ss_cold) short}}}
 
 test optable-2.3 {a missing figure fails} -body {
     optable_test::row op_missing_figure.log
@@ -104,7 +104,7 @@ test optable-2.3 {a missing figure fails} -body {
 
 test optable-2.4 {a garbled number fails} -body {
     optable_test::row op_garbled.log
-} -result {LOG: figure vga2_pair_mv is not a number: '4.27067.74898e+02'}
+} -result {LOG: figure vga2_pair_mv is not a number: '4.33834.23616e+02'}
 
 test optable-2.5 {a transient op fails} -body {
     optable_test::row op_transient_op.log
@@ -150,12 +150,12 @@ test optable-4.1 {the document holds every table with a column for every corner}
             [string match "*from the schematic*" $text]
 } -result [list {0 {} {}} [list \
         "TIA output vt (mV) 1048 1048 1048 1048 1048" \
-        "vga2 tails 611 611 611 611 611" \
-        "buffer tails 308 308 308 308 308" \
+        "vga2 tails 613 613 613 613 613" \
+        "buffer tails 309 309 309 309 309" \
         "return loop 4.4 4.4 4.4 4.4 4.4" \
-        "vga2 tails 50 400 400 400 400 400 400 (tt)" \
-        "buffer tails 50 413 413 413 413 413 413 (tt)" \
-        "lowest vt (mV) 980 980 980 980 980"] 1 1 1 1]
+        "vga2 tails 50 443 443 443 443 443 443 (tt)" \
+        "buffer tails 50 454 454 454 454 454 454 (tt)" \
+        "lowest vt (mV) 981 981 981 981 981"] 1 1 1 1]
 
 test optable-4.2 {a corner without a log fails and writes nothing} -body {
     set folder [optable_test::folder op_known.log {tt ss_cold ss_hot ff_cold}]
