@@ -2,7 +2,7 @@
 .subckt tia in out vdd vss
 
 * inverter
-* lvt on both sides keeps the trip point at 0.91 to 1.21 V over corners, 0.97 mA at tt
+* lvt on both sides keeps the trip point at 0.90 to 1.24 V over corners, 0.92 mA at tt
 * the trip point is the vga1 input common mode, so the wide pmos lifts it for the vga1 tails at ss_cold
 * the nmos is a little long for output resistance, so the loop gain and bandwidth hold at ff, 85 C and high resistors
 xmn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.18 nf=2 ad=0.96 as=1.91 pd=4.3 ps=8.6

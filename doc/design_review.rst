@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the requirements alone, by working concrete cases through it at the worst corner. A second reading of the plan and the specification added one case (S1). Every fault below is built into the first transistor circuit, and each is covered by a testbench row or a recorded run. Unless stated otherwise, the results are from the schematic (estimated wire loads) in the run of ``signoff run signoff/habrix.toml`` whose table is in the README, and from ``make op`` (``doc/operating_point.rst``).
+The plan was reviewed before design work against the requirements alone, by working concrete cases through it at the worst corner. A second reading of the plan and the specification added one case (S1), and a review of the first transistor circuit, run bench by bench on its schematic, added R1 to R8. Every fault below is built into the circuit, and each is covered by a testbench row or a recorded run. Unless stated otherwise, the results are from the extracted rx_core with the buffer schematic, in the run of ``signoff run signoff/habrix.toml`` whose table is in the README, and the margins are from ``make op`` on the schematic (``doc/operating_point.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -18,61 +18,61 @@ The plan was reviewed before design work against the requirements alone, by work
      - At ff_hot an NMOS-input OTA 1 cannot pull its output down to an undegenerated sink's gate, so the sink draws too much and the output rails.
      - The sink has a 10 kohm res_high_po source resistor (0.2 V at 20 uA), and OTA 1 has a pfet_01v8_lvt input pair.
      - offset and eye rows at five corners, integrator 1 window in ``make op``
-     - Integrator 1 margin at least 342 mV (ss_hot). Offset and eye rows met at every corner.
+     - Integrator 1 window at least 207 mV over a PRBS7 period (ss_hot). Offset and eye rows met at every corner.
    * - D2
      - serious
      - A plain 5T OTA 1 rests about 1 V from its diode node and needs about 20 mV at its input, which eats the offset loop's range.
      - The OTA 1 mirror is one finger of the sink over 20 times its resistor, so it rests balanced at the sink gate voltage.
      - offset row, 30 samples at five corners
-     - Worst sample 7.8 mV (ff_hot). No sample ran the offset loop out of range.
+     - Worst sample 8.9 mV (ss_hot). No sample ran the offset loop out of range.
    * - D3
      - serious
      - A steering reference taken from OTA 2's diode node carries signal and gives a proportional path that cuts the mid-band transimpedance and adds a tail to the eye.
      - A separate diode-connected PMOS carries its own copy of the OTA branch current.
      - ac prints the transimpedance at 1, 10 and 100 MHz, eye rows
-     - At tt, code 3: 84.8, 84.3 and 83.9 dBohm. Eye opening ratio at least 0.97.
+     - At tt, code 3: 82.7, 82.3 and 82.0 dBohm. Eye opening ratio at least 0.98.
    * - D4
      - serious
      - An NMOS gain-tracking switch driven from g0 opens the wrong way, and the offset loop's crossover moves by 4 times with the code.
      - A static inverter on g0 inside offset_loop drives the switch, which opens when stage 2 doubles.
      - low_corner rows, crossovers printed by the loops testbench
-     - Low-frequency corner at most 131 kHz (ff_cold, code 1). Offset-loop crossover 61 to 118 kHz over codes and corners, and at most 1.4 times apart between codes at one corner (ff_hot).
+     - Low-frequency corner at most 107 kHz (ff_cold, code 1). Offset-loop crossover 42 to 81 kHz over codes and corners, and at most 1.34 times apart between codes at one corner (ff_hot).
    * - D5
      - serious
      - At the fast corners integrator 2 has only about 50 mV below its reference, and the pre-loop offset needs more range than planned.
      - Integrator windows of at least 0.15 V at every corner, stage 2 drops 0.55 V at the low resistor corner, and the steering pair covers 100 mV at stage 1.
      - offset row, integrator 2 window in ``make op``
-     - Integrator 2 margin at least 234 mV (ff_hot).
+     - Integrator 2 window at least 233 mV (ff_hot). Stage 2 now drops 0.45 V at the low resistor corner, less than the plan's 0.55 V, because its loads were shortened for the buffer's headroom (R5) and for bandwidth. The window still holds.
    * - D6
      - serious
      - Integrator 1 sees only 80 mV before the sink conducts, and integrator 2 starts far from its reference, so power-up takes 20 to 36 us.
      - Degenerated sink, C2 tied to vdd, gm/Itail at most 6 per volt, and both OTAs sized for settling, not for crossover alone.
      - startup row at five corners, model_settling rows
-     - Within 20 mV after 13.2 to 19.6 us (ff_cold to ss_cold), and at most 0.95 mV from 30 to 35 us (ss_hot). The model rows are not built yet and stand in ``signoff/pending``.
+     - Within 20 mV after 13.5 to 19.8 us (ff_hot to ss_hot), and at most 1.2 mV from 30 to 35 us (ss_hot). The model rows are not built yet and stand in ``signoff/pending``.
    * - D7
      - serious
      - An 18.0 dB code table falls to 17.5 dB at 85 C.
      - Stage 1 steps 13 dB and stage 2 6.5 dB, a 19.5 dB span.
      - gain_span and gain_step rows at five corners
-     - Span at least 18.9 dB (ss_cold). Steps 6.1 to 7.3 dB.
+     - Span at least 19.9 dB (ss_cold). Steps 6.0 to 7.3 dB.
    * - D8
      - moderate
      - A TIA peaking budget equal to the 1 dB limit on the schematic leaves nothing for extraction.
      - At most 0.5 dB on the schematic. A 12 fF capacitor across rf was added, because the slow corners peaked by 2 dB.
      - tia_peaking row, every code and corner
-     - At most 0.29 dB (ss_cold), 0 dB at ff_cold.
+     - At most 0.34 dB (ss_cold) on the extracted core, 0 dB at ff_cold.
    * - D9
      - moderate
      - A one lowers vt by about 70 mV, and the vga1 tail on the signal side goes into triode at ss_cold.
      - At least 50 mV above vdsat with vt at the bottom of its swing. The TIA PMOS was widened to lift the trip point.
      - ``make op``, eye rows
-     - 60 mV at ss_cold with vt low, 108 mV at rest.
+     - 60 mV at ss_cold at the lowest vt of a PRBS7 period (R7).
    * - D10
      - moderate
      - An operating point that fails becomes a transient one and leaves the integrators anywhere.
      - The offset testbench fails when the output moves by more than 1 mV (highest less lowest) over the last 1 us of a 2 us transient. Every testbench with an operating point also turns the transient fallback off.
      - offset testbench
-     - Movement under 1 uV in every sample.
+     - Movement at most 1 nV in every sample.
    * - D11
      - moderate
      - A start-up figure read at one instant can pass while the output still crosses zero.
@@ -84,16 +84,64 @@ The plan was reviewed before design work against the requirements alone, by work
      - The CPU estimate left out the loops and model testbenches and the fault reruns.
      - Every run counted, faults aimed at short rows.
      - CI time
-     - The whole sign-off run took about 5 minutes on 8 cores (the model is not built yet).
+     - Both sign-off runs on the extracted core took under 10 minutes on 8 cores (the model is not built yet). CI time is in the README.
    * - D13
      - minor
      - res_high_po rises with temperature, so the lowest transimpedance was expected at ff_cold, and the VGA noise share was underestimated.
      - Budgets corrected.
      - transimpedance and noise rows
-     - Lowest transimpedance 81.56 dBohm, at ff_hot rather than ff_cold (82.26 dBohm), because the TIA open-loop gain falls when hot. Noise 79.1 nA.
+     - Lowest transimpedance 79.5 dBohm, at ff_hot rather than ff_cold (80.3 dBohm), because the TIA open-loop gain falls when hot. Noise 75.7 nA at code 3.
    * - S1
      - serious
      - Live data can switch OTA 2 fully, so it corrects offset only during edges and the held offset exceeds 20 mV on many dies.
      - Both OTA 2 inputs are low-passed at 1 MHz (80 kohm per side into 1 pF across), and OTA 2 keeps gm/Itail near 3.3 per volt.
      - offset_with_data row (three samples at tt, ss_cold and ff_hot), filtered OTA 2 input printed by the eye testbench
-     - Held offset under data at most 3.7 mV. Filtered OTA 2 input at most 46 mV, well inside its linear range of about 0.2 V.
+     - Held offset under data at most 3.0 mV. Filtered OTA 2 input at most 35 mV, well inside its linear range of about 0.2 V.
+   * - R1
+     - moderate
+     - The ac testbench loops over the codes with ``meas``, and a failed measure kept the previous code's value, so a code whose corner was not found printed the code before it.
+     - Every plot is destroyed before the next code, so a measure that fails finds no old value, and ngspice's error voids the run.
+     - ac testbench at five corners
+     - Every code's corner, bandwidth and peak measured at every corner.
+   * - R2
+     - moderate
+     - The bandwidth was read at the last fall through -3 dB, which skips a dip and recovery above 10 MHz.
+     - The first fall above 10 MHz is read, and the low corner at the last rise below it.
+     - bandwidth row
+     - 283 MHz at ss_hot.
+   * - R3
+     - moderate
+     - Code 0 peaked 2.3 dB at ss_cold, its eye was 0.92 there, and no row bounded it.
+     - Project row eye_code0: the eye testbench at code 0 at every corner, at least 0.6.
+     - eye_code0 row
+     - At least 0.95 (ss_cold). Code 0 peaks by at most 0.56 dB over its 10 MHz value.
+   * - R4
+     - minor
+     - The supply current moves from 2.4 mA to 5 mA over corners, mostly in the self-biased inverters, and no table gave it by block.
+     - ``make op`` gives each block's current at the five corners.
+     - op table
+     - The two TIAs draw 382 uA each at ss_cold and 1.53 mA at ff_hot. The total is 2.42 to 4.68 mA.
+   * - R5
+     - serious
+     - Under PRBS7 at ss_cold the buffer tails fell 60 mV below vdsat and the vga2 tails reached 3 mV.
+     - The buffer followers are twice as wide at half the current, the stage loads are shorter, and the TIA PMOS is wider. Every tail, pair and follower keeps 50 mV over vdsat at the PRBS7 extremes.
+     - op table over a PRBS7 period, eye rows
+     - At least 60 mV (vga1 tails, ss_cold). The buffer output rests at 0.36 V (ss_cold) to 1.01 V (ff_hot) and moves from 0.22 V to 1.09 V over the five corners.
+   * - R6
+     - serious
+     - The return OTA tail was in triode (104 mV of vds against 222 mV of vdsat at ss_cold), so the OTA's current and gm followed vt and vdd.
+     - A wide tail (20 um at 2 um), a short and wide input pair (40 um at 0.5 um) and 45 kohm sources. Both OTA tails are in the op table.
+     - op table
+     - Return OTA tail 58 mV over vdsat at ss_cold under data, offset OTA tail 152 mV.
+   * - R7
+     - moderate
+     - The op table read the lowest vt after one step from 20 to 36 uA, 14 mV above what PRBS7 reaches.
+     - Every margin of the op table is the lowest over one PRBS7 period from the operating point.
+     - op table
+     - vt reaches 818 mV at ss_cold.
+   * - R8
+     - serious
+     - Only code 3 was read for noise. Codes 0, 1 and 2 gave 464, 317 and 106 nA at tt, from the split tails and the unfiltered steering reference.
+     - The steering reference is filtered (150 kohm into 1.8 pF). The tails stay as they are, because a quieter tail needs more vdsat and the vga1 tails keep only 60 mV at ss_cold. Stretch rows give the noise at codes 0, 1 and 2 against 200 nA in every run.
+     - noise testbench, noise_code rows
+     - 441, 298, 101 and 76 nA at codes 0 to 3 at tt. Codes 0 and 1 miss the stretch rows.

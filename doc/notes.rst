@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor-level circuit was brought up, with its cause and the fix. All figures are from the schematic, from ``signoff sim`` runs of one testbench at one corner.
+Each entry is a failure met while the circuit was brought up, repaired and drawn, with its cause and the fix. Figures come from ``signoff sim`` runs of one testbench at one corner. Each entry says whether the run used the schematic or the extracted layout.
 
 VGA gains short of the plan
 ---------------------------
@@ -47,3 +47,49 @@ Loop gain inside a cell
 -----------------------
 
 The loops testbench cannot insert a series source into the cells, because signoff replaces any copy of a cell that a deck defines. Each integrator therefore drives its gate through a 10 kohm resistor. A current from one end of that resistor to the other is the Norton equivalent of a series voltage source, which makes Tian's probe exact with current sources only. The resistance is measured in the same run at 1 Hz.
+
+Tails in triode under data at ss_cold
+-------------------------------------
+
+Reading the saturation margins over a PRBS7 period (``make op``, schematic) showed the buffer tails 60 mV below vdsat at ss_cold, the vga2 tails 3 mV above it and the vga1 tails 48 mV above it. The stage outputs sat low because each load dropped 0.75 V at the high resistor corner, and each follower and pair lost another 0.67 V of gate-source drop. Shortening the vga2 loads by 10 % and doubling the follower width brought the buffer tails to 13 mV only. Halving the buffer current to 150 uA a side and shortening the vga1 loads gave 26 mV and then 68 mV, and a wider TIA PMOS (64 um) lifted the vga1 tails to 63 mV. With the later changes of this page every tail and pair keeps at least 58 mV at ss_cold (``doc/operating_point.rst``).
+
+Return OTA tail out of saturation
+---------------------------------
+
+A ten times wider OTA 1 tail lowered its vdsat from 222 mV to 83 mV at ss_cold, but its drain-source voltage fell to 76 mV, because the tail now carried its full current and the input pair's gate-source drop of 0.59 V left no room. A short, wide input pair (40 um at 0.5 um) removes 130 mV of that drop, and 45 kohm sources with a 7 pF C1 keep the transconductance ratio and the crossover. The tail keeps 58 mV under data at ss_cold.
+
+Code-0 noise
+------------
+
+Filtering the steering reference (150 kohm into 1.8 pF) cut the code-0 output noise from 707 uV to 659 uV at tt. The rest comes from the split tails of vga1: with 8.5 kohm of degeneration nearly all of a tail's noise current leaves through one side of the pair. A quieter tail needs a lower gm at the same current, so a larger vdsat, and the vga1 tails have 63 mV to spare at ss_cold. The input-referred noise stays near 460 nA at code 0 and 310 nA at code 1, against the 200 nA of the stretch rows.
+
+Pins not found in the top cell
+------------------------------
+
+The first top cell read each block's pin positions with ``findlabel`` after loading the block, which found nothing unless the block was also selected as the top of the window. Every riser after the first landed at the previous pin's place, and LVS found ibias shorted to g1 and von to nbias. The top cell now selects the block before it looks up a pin.
+
+Probes lost on the extracted core
+---------------------------------
+
+The first loops run on the extracted core found no crossing of either loop gain. signoff maps a probe such as xcore.xreturn.out onto the flat net xcore.xreturn_out only where the deck itself instantiates the drawn cell, and the testbenches reached rx_core through rx_frontend, so the test currents drove floating nodes. The testbenches now instantiate rx_core and the buffer directly, and the loops testbench names both loops' probes in full, because a name built from a control variable is not mapped. A loops run at tt on the first extraction then gave 102.9 deg at 47 kHz for the return loop and 87.2 deg at 68 kHz for the offset loop, against 102.9 deg at 50 kHz and 87.2 deg at 71 kHz on the schematic.
+
+Bandwidth lost on extraction
+----------------------------
+
+On the first extraction the bandwidth at ss_hot fell from 305 MHz to 241 MHz. The stage-1 outputs carried 94 fF of wiring each and the stage-2 outputs 49 fF, against the 15 fF and 10 fF estimated on the schematic. About 36 fF of the stage-1 figure is inside vga1, where the drain straps of the interleaved pair run beside its source straps, and most of the rest was the route to the steering pair in the middle of the offset-loop cell, 120 um away, over tracks that ran above the tallest block. The steering pair, its tails and the input filter resistors of the offset loop now form a cell of their own beside vga2, so only slow nets reach the integrator. The fast nets run on thin tracks just above the VGAs at a 3 um pitch. The stage loads and degeneration were shortened by 8 %, which costs 0.4 dB of transimpedance. The stage-1 outputs now carry 74 fF and the stage-2 outputs 42 fF, and the extracted bandwidth at ss_hot was 274 MHz, 283 MHz with the TIA change of the next entry.
+
+Data-offset runs on the extracted core
+--------------------------------------
+
+A 10 us PRBS7 run took 830 s for each mismatch sample on the extracted core against 83 s on the schematic, because the extracted netlist has each finger as a device of its own (348 devices against 79). Its largest time step went from 50 ps to 500 ps, a fifth of a bit, which moves the mean output by 0.01 mV at tt on the schematic and runs five times faster.
+
+Bandwidth at the fast, hot, high-resistance crossing
+----------------------------------------------------
+
+``make crossed`` runs the crossings that the supply, temperature and process ranges allow. At ff with 1.98 V, 85 C and the resistors and capacitors at their high corner, the bandwidth at code 3 fell to 244 MHz on the schematic. The resistors are at their high corner and hot there, and the TIA inverter, which draws 1.5 mA at 85 C and 1.98 V, has its least open-loop gain, so the TIA alone closed at 390 MHz against 590 MHz at tt on the extracted core before the third change below. Three changes were tried:
+
+#. A smaller feedback capacitor (8 fF instead of 12 fF) gave 251 MHz on the schematic, but the TIA peaking at ss_cold rose to 0.39 dB, leaving too little for extraction. It was not kept.
+#. The stage loads and degeneration 8 % shorter, made for the bandwidth lost on extraction, gave 221 MHz on the extracted core.
+#. A TIA NMOS of 0.18 um instead of 0.15 um (6.6 um wide, so the trip point stays put) raises the inverter's output resistance. The extracted bandwidth at that crossing rose to 237 MHz, and at tt from 303 MHz to 321 MHz.
+
+The crossing still misses the specification's 250 MHz by 5 %, and stands in ``signoff/pending`` with its figure. The locked corners pair the fast process with low resistors, where it gives 331 MHz (ff_hot, extracted).
