@@ -3,7 +3,7 @@
 
 * tail bias, 2 uA
 * long channels keep the ratio to the 20 uA bias diode and the tail output resistance high
-* the pmos pair is wide, so its vdsat of 90 mV leaves the tail saturated under data at ss_cold
+* both pmos are wide, so a vdsat near 90 mV leaves the tail saturated under data at ss_cold
 xmb pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=7.3 ps=11
 xmpt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=7.3 ps=11

@@ -77,4 +77,4 @@ Both commands install what they need from the distribution where it is missing (
 | gnuplot | pictures |
 | GNU make, patch | build, and the planted faults that signoff applies |
 
-CI (`.ci/run`) installs the distribution packages, checks that every tool is present, runs `make test` and prints `signoff/pending`. On a clean clone with an empty HOME it took 249 s on 8 cores, of which the specification rows took 237 s, and the sign-off run ended SIGNOFF OPEN with only the model rows open.
+CI (`.ci/run`) installs the distribution packages, checks that every tool is present, runs `make test` and prints `signoff/pending`. On a clean clone with an empty HOME, `make test` took 677 s on 8 cores (the whole .ci/run 11 min 17 s). The specification rows of signoff/habrix.toml took 595 s on the extracted core, the run ended SIGNOFF OPEN with only the model rows open, and signoff/rx_core.toml ended SIGNOFF PASS. The table above is that run's.
