@@ -3,7 +3,7 @@
 Habrix is the receiver front end of a short-reach optical link in SKY130. It turns a photodiode current into a differential voltage with DC coupling all the way, with no coupling capacitor. A shunt-feedback inverter TIA and a matched dummy TIA form a pseudo-differential pair. A two-stage degenerated VGA sets four gains about 6.9 dB apart, and source followers drive the output pins. Two gm-C integrators keep the output centred: the return loop sinks the average photocurrent at the TIA input, and the offset loop steers current into the stage-1 loads. The offset loop's steering gain drops by nearly the stage-2 step whenever g0 raises stage 2, so its crossover moves by at most 1.34 times between gain codes. The core is drawn in Magic from the kit's device generators, and every row is held on its extracted netlist.
 
 ```
- photodiode         +-------------------- rx_core (drawn, layout/) ------------------------+
+ photodiode         +---------------- rx_core (drawn, layout/) -----------------------+
    iin  ------------+-> tia --vt--+------> vga1 --v1p/v1n--> vga2 --vop/von--+        |
                     |   ^         |          ^  ^ g1            ^ g0          |        |
                     |   | sink    |   vd     |  |                |            |        |
