@@ -25,7 +25,7 @@ xm3 d1 d1 r3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=7.3
 xm4 out d1 r4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=7.3 ps=11
 
 * c2, 16 pF to vdd in nine units, since a mim unit is at most 30 um a side
-* with the ota gm and the steering gain this puts the crossover at 60 to 80 kHz at tt
+* with the ota gm and the steering gain this puts the crossover at 55 to 72 kHz at tt
 * tied to vdd so the integrator powers up near its reference
 xc2 out vdd sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8 m=9
 

@@ -4,7 +4,7 @@
 * loads
 * 1.7 kohm carries 300 uA plus 25 uA of steering, so the stage-2 input rests near vdd - 0.55 V
 * and the vga2 tails keep 50 mV above vdsat under data at ss_cold
-* low enough that the wired stage-1 output (about 300 fF) keeps its pole near 400 MHz at ss_hot
+* low enough that the wired stage-1 output keeps its pole near 430 MHz at ss_hot, extracted
 xrlp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=6.1
 xrln vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=6.1
 

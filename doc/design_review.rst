@@ -84,7 +84,7 @@ The plan was reviewed before design work against the requirements alone, by work
      - The CPU estimate left out the loops and model testbenches and the fault reruns.
      - Every run counted, faults aimed at short rows.
      - CI time
-     - Both sign-off runs on the extracted core took under 10 minutes on 8 cores (the model is not built yet). CI time is in the README.
+     - ``make test`` with both sign-off runs on the extracted core took 677 s on 8 cores in CI on a clean clone (the model is not built yet).
    * - D13
      - minor
      - res_high_po rises with temperature, so the lowest transimpedance was expected at ff_cold, and the VGA noise share was underestimated.

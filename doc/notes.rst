@@ -51,12 +51,12 @@ The loops testbench cannot insert a series source into the cells, because signof
 Tails in triode under data at ss_cold
 -------------------------------------
 
-Reading the saturation margins over a PRBS7 period (``make op``, schematic) showed the buffer tails 60 mV below vdsat at ss_cold, the vga2 tails 3 mV above it and the vga1 tails 48 mV above it. The stage outputs sat low because each load dropped 0.75 V at the high resistor corner, and each follower and pair lost another 0.67 V of gate-source drop. Shortening the vga2 loads by 10 % and doubling the follower width brought the buffer tails to 13 mV only. Halving the buffer current to 150 uA a side and shortening the vga1 loads gave 26 mV and then 68 mV, and a wider TIA PMOS (64 um) lifted the vga1 tails to 63 mV. With the later changes of this page every tail and pair keeps at least 58 mV at ss_cold (``doc/operating_point.rst``).
+Reading the saturation margins over a PRBS7 period (``make op``, schematic) showed the buffer tails 60 mV below vdsat at ss_cold, the vga2 tails 3 mV above it and the vga1 tails 48 mV above it. The stage outputs sat low because each load dropped 0.75 V at the high resistor corner, and each follower and pair lost another 0.67 V of gate-source drop. Shortening the vga2 loads by 10 % and doubling the follower width brought the buffer tails to 13 mV only. Shortening the vga1 loads and cutting the buffer current to 210 uA a side gave 26 mV. Shortening the vga2 loads further and halving the buffer current to 150 uA a side gave 68 mV, and a wider TIA PMOS (64 um) lifted the vga1 tails to 63 mV. With the later changes of this page every tail and pair keeps at least 58 mV at ss_cold (``doc/operating_point.rst``).
 
 Return OTA tail out of saturation
 ---------------------------------
 
-A ten times wider OTA 1 tail lowered its vdsat from 222 mV to 83 mV at ss_cold, but its drain-source voltage fell to 76 mV, because the tail now carried its full current and the input pair's gate-source drop of 0.59 V left no room. A short, wide input pair (40 um at 0.5 um) removes 130 mV of that drop, and 45 kohm sources with a 7 pF C1 keep the transconductance ratio and the crossover. The tail keeps 58 mV under data at ss_cold.
+A ten times wider OTA 1 tail lowered its vdsat from 222 mV to 83 mV at ss_cold, but its drain-source voltage fell to 76 mV, because the tail now carried its full current and the input pair's gate-source drop of 0.59 V left no room. A short, wide input pair (40 um at 0.5 um) cuts that drop to 0.49 V, and 45 kohm sources with a 7 pF C1 keep the transconductance ratio and the crossover. The tail keeps 58 mV under data at ss_cold.
 
 Code-0 noise
 ------------
