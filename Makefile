@@ -6,9 +6,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 EYE_RUN := build/signoff/habrix.sim.eye/spec/eye/tt
+EYE_SLOW_RUN := build/signoff/habrix.sim.eye/spec/eye/ss_cold
 AC_RUN := build/signoff/habrix.sim.ac/spec/ac/tt
+NOISE_RUN := build/signoff/habrix.sim.noise/spec/noise/tt
+LOOPS_RUN := build/signoff/habrix.sim.loops/spec/loops/tt_gain_3.0
+MODEL_RUN := build/signoff/habrix.sim.model/spec/model/tt_gain_3
 
-.PHONY: all layout eye op crossed plots results test tools clean
+.PHONY: all layout eye model ramp op crossed plots results test release tools clean
 
 all: build/prbs7.sp build/prbs7_long.sp layout
 
@@ -35,6 +39,16 @@ eye: tools all
 	grep -q '^row eye_typical, met' build/eye.log
 	$(TCLSH) scripts/eyeplot.tcl -wave $(EYE_RUN)/eye.dat -out build/eye_tt.png
 
+# the model against the transistors at typical, at gain codes 0 and 3
+model: tools all
+	$(SIGNOFF) sim signoff/habrix.toml model --corner tt | tee build/model.log
+	grep -q '^row model_settling, met' build/model.log
+	grep -q '^row model_transimpedance, met' build/model.log
+
+# slow light ramp from dark to 36 uA through the model, too long for ci
+ramp: model
+	$(TCLSH) scripts/ramp.tcl -dir $(MODEL_RUN) -out build/ramp_tt.png | tee build/ramp.log
+
 # operating point at every corner, into doc/operating_point.rst
 op: tools all
 	$(TCLSH) scripts/op.tcl
@@ -43,11 +57,20 @@ op: tools all
 crossed: tools all
 	$(TCLSH) scripts/crossed.tcl
 
-# datasheet curves at typical
-plots: eye
+# datasheet curves at typical, and the eye at its worst corner
+# each sim of a bench empties that bench's folder, so the tt eye is copied before the ss_cold one runs
+plots: eye model
 	$(SIGNOFF) sim signoff/habrix.toml ac --corner tt
 	$(TCLSH) scripts/acplot.tcl -dir $(AC_RUN) -out doc/transimpedance_tt.png
 	cp build/eye_tt.png doc/eye_tt.png
+	$(TCLSH) scripts/powerupplot.tcl -dir $(MODEL_RUN) -out doc/powerup_tt.png
+	$(SIGNOFF) sim signoff/habrix.toml noise --corner tt
+	$(TCLSH) scripts/noiseplot.tcl -dir $(NOISE_RUN) -out doc/noise_tt.png
+	$(SIGNOFF) sim signoff/habrix.toml loops --corner tt --at gain=3
+	$(TCLSH) scripts/loopplot.tcl -dir $(LOOPS_RUN) -out doc/loops_tt.png
+	$(SIGNOFF) sim signoff/habrix.toml eye --corner ss_cold
+	$(TCLSH) scripts/eyeplot.tcl -wave $(EYE_SLOW_RUN)/eye.dat -out build/eye_ss_cold.png
+	cp build/eye_ss_cold.png doc/eye_ss_cold.png
 
 # results table of the readme, from the last sign-off run
 results:
@@ -60,14 +83,26 @@ test: tools all
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
+# release bars on every configuration, with the verdicts recorded in the readme
+release: tools all
+	@git diff --quiet HEAD -- . ':!README.md' || { echo "commit the changes first, because the release record names the commit" >&2; exit 1; }
+	@mkdir -p build/release
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config --release"; \
+		$(SIGNOFF) run $$config --release 2>&1 | tee build/release/$$(basename $$config .toml).log; \
+	done
+	$(TCLSH) scripts/release.tcl -date $$(date -u +%F) -commit $$(git rev-parse --short=12 HEAD) \
+		$(patsubst signoff/%.toml,build/release/%.log,$(CONFIGS))
+
 # packages from the distribution, installed where missing
 tools:
 	@missing=""; \
 	command -v tclsh >/dev/null || missing="$$missing tcl"; \
 	command -v patch >/dev/null || missing="$$missing patch"; \
+	command -v iverilog >/dev/null || missing="$$missing iverilog"; \
 	command -v gnuplot >/dev/null || missing="$$missing gnuplot-nox"; \
 	if [ -n "$$missing" ]; then apt-get update -qq && apt-get install -y -qq $$missing; fi
-	@for tool in $(SIGNOFF) ngspice tclsh patch gnuplot $(MAGIC); do \
+	@for tool in $(SIGNOFF) ngspice tclsh patch gnuplot iverilog vvp $(MAGIC); do \
 		command -v $$tool >/dev/null || { echo "$$tool is not on PATH" >&2; exit 1; }; \
 	done
 

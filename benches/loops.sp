@@ -19,6 +19,7 @@ ioffseti 0 xcore.xoffset.gate dc 0 ac 0
 * a failed operating point must stop the run, not fall back to a transient one
 optran 1 1 1 0 0 0
 unset units
+set wr_singlescale
 save xcore.vt xcore.xreturn.out xcore.xreturn.gate xcore.xoffset.out xcore.xoffset.gate
 
 * tia peaking
@@ -63,6 +64,10 @@ foreach loop return offset
   if phase[0] > 0
     let phase = phase - 360
   end
+
+  * curve for the datasheet
+  * written beside the deck, because tests/loops.test runs its copies from the project root
+  wrdata $inputdir/loop_{$loop}.dat mag phase
 
   * worst unity-gain crossing
   let last = length(mag) - 1

@@ -26,6 +26,15 @@ foreach code 0 1 2 3
   echo "irn_na_g$code = $&irn"
   echo "out_noise_uv_g$code = $&outrms"
   set irn = "$&irn"
+
+  * input-referred density at maximum gain, for the datasheet curve
+  if $code = 3
+    noise v(outp, outn) ilight dec 40 1k 1g
+
+    * noise leaves the spectrum in the plot before the integrated one
+    setplot previous
+    wrdata noise_g3.dat inoise_spectrum
+  end
   destroy all
 end
 

@@ -3,7 +3,20 @@ Habrix receiver front end
 
 Habrix converts the current of a photodiode into a differential voltage for a short-reach optical link in SKY130. The path is DC coupled from the photodiode to the output pins. A shunt-feedback inverter TIA drives one side of a pseudo-differential pair, and a matched dummy TIA with 300 fF at its input drives the other. A two-stage source-degenerated VGA follows, with four gain codes about 6.9 dB apart, and a pair of NMOS source followers drives the outputs. Two gm-C integrators centre the output. The return loop senses the TIA outputs and sinks the average photocurrent at the TIA input through a degenerated NMOS. The offset loop senses the stage-2 outputs through a 1 MHz filter and steers up to 50 uA between the stage-1 loads. Its steering pair loses about half its transconductance whenever g0 doubles stage 2, so the offset loop's crossover moves by at most 1.34 times between codes at any corner instead of the 2.2 times of the stage-2 step.
 
-The core (rx_core) is drawn, and the buffer stays a schematic. All figures on this page are from the extracted rx_core with the buffer schematic, at the typical corner (tt, 1.8 V, 27 C) unless a corner is named, and come from the testbench runs of ``signoff run signoff/habrix.toml`` reported in the README. Saturation margins and block currents are from the schematic (``make op``), because they read device quantities that only the schematic names. The curves are from ``make plots`` on the extracted core.
+The core (rx_core) is drawn, and the buffer stays a schematic. A real-number SystemVerilog model of the whole front end (``model/rx_frontend.sv``) takes its parameters from block simulations of the extracted core at the same corner, for link-level runs that the transistors are too slow for.
+
+::
+
+     photodiode     +------------------------- rx_core (drawn) ---------------------------+
+      iin ----------+-> tia --vt--+--------> vga1 --v1p/v1n--> vga2 --vop/von--+          |
+                    |   ^         |            ^  ^ g1              ^ g0       |          |
+                    |   | sink    |    vd      |  |                 |          |          |
+                    |   +--- return loop <-----+  +---- steering <- offset loop+          |
+                    |  300 fF -> dummy tia --vd                                          |
+                    +--------------------------------------------------------------------+
+                                                        vop/von -> buffer -> outp/outn
+
+Unless a corner is named, figures are at the typical corner (tt, 1.8 V, 27 C). Each figure names its source: the extracted rx_core with the buffer schematic (every testbench row), the schematic (saturation margins and block currents of ``make op``, which read device quantities that only the schematic names), or the model.
 
 Pins
 ----
@@ -17,6 +30,21 @@ outp, outn  output     differential output, outp - outn rises with photocurrent
 g1, g0      input      gain code, CMOS levels, static
 ibias       input      20 uA reference current into the IP
 ==========  =========  ==========================================================
+
+Operating conditions
+--------------------
+
+==========================  ====================================================
+Condition                   Range
+==========================  ====================================================
+Supply vdd                  1.62 V to 1.98 V, one supply
+Temperature                 0 C to 85 C
+Bias reference              20 uA into ibias from a mirror output
+Photodiode                  300 fF junction, 4 uA to 36 uA, 20 uA average
+Data                        NRZ to 400 Mb/s with 50 ps edges
+Output load                 200 fF per side
+Gain pins                   CMOS levels, static
+==========================  ====================================================
 
 Gain codes
 ----------
@@ -36,32 +64,59 @@ The noise is the output noise from 1 kHz to 250 MHz (``.noise``) over the transi
 
 .. image:: transimpedance_tt.png
 
-Characteristics
----------------
+Electrical characteristics
+--------------------------
 
-================================================  =============  ====================  =============
-Quantity                                          tt             worst corner          Limit
-================================================  =============  ====================  =============
-Transimpedance, code 3, 10 MHz                    82.3 dBohm     79.5 dBohm, ff_hot    78 dBohm min
--3 dB bandwidth, code 3                           321 MHz        283 MHz, ss_hot       250 MHz min
-Low-frequency corner, any code                    89 kHz         107 kHz, ff_cold      150 kHz max
-Gain span, code 3 over code 0                     20.8 dB        19.9 dB, ss_cold      18 dB min
-Gain steps                                        6.9 to 7.1 dB  6.0 to 7.3 dB         4.5 to 7.5 dB
-Input-referred noise, 1 kHz to 250 MHz, code 3    75.7 nA        tt only               200 nA max
-Supply current at 1.8 V, with the bias reference  3.44 mA        tt only               10 mA max
-Return-loop phase margin, any code                102.6 deg      101.6 deg, ff_cold    60 deg min
-Offset-loop phase margin, any code                87.1 deg       86.2 deg, ss_cold     60 deg min
-TIA peaking, any code                             0 dB           0.34 dB, ss_cold      1 dB max
-PRBS7 eye opening over the mean level difference  0.986          0.983, ss_cold        0.6 min
-PRBS7 eye opening at code 0                       0.981          0.952, ss_cold        0.6 min
-Output offset, 30 mismatch samples                8.8 mV         8.9 mV, ss_hot        20 mV max
-Output offset under PRBS7, 3 samples              1.7 mV         3.0 mV, ss_cold       20 mV max
-Output 30 to 35 us after power-up                 0.13 mV        1.2 mV, ss_hot        20 mV max
-================================================  =============  ====================  =============
+Each worst figure is the one nearest its limit over the five sign-off corners (tt, ss_cold and ss_hot at 1.62 V, ff_cold and ff_hot at 1.98 V, 0 C and 85 C, resistors and capacitors at the matching extreme) and, where a row asks, over gain codes and mismatch samples. Every figure in the table comes from the last whole run of ``signoff run signoff/habrix.toml``, the sign-off step of ``make test`` (results table in the README).
 
-The eye below is the PRBS7 pattern at 400 Mb/s, 4 to 36 uA with 50 ps edges, at code 3, folded over two unit intervals (``make eye``).
+===================================================  ==============  =====================  =============  =========
+Characteristic                                       tt              Worst                  Limit          Source
+===================================================  ==============  =====================  =============  =========
+Transimpedance, code 3, 10 MHz                       82.3 dBohm      79.5 dBohm, ff_hot     78 dBohm min   extracted
+-3 dB bandwidth, code 3                              321 MHz         283 MHz, ss_hot        250 MHz min    extracted
+Low-frequency corner, any code                       89 kHz          107 kHz, ff_cold       150 kHz max    extracted
+Gain span, code 3 over code 0                        20.8 dB         19.9 dB, ss_cold       18 dB min      extracted
+Gain steps                                           6.9 to 7.1 dB   6.0 to 7.3 dB          4.5 to 7.5 dB  extracted
+Input-referred noise, 1 kHz to 250 MHz, code 3       75.7 nA         tt only                200 nA max     extracted
+Supply current at 1.8 V, with the bias reference     3.44 mA         tt only                10 mA max      extracted
+Return-loop phase margin, any code                   102.6 deg       101.6 deg, ff_cold     60 deg min     extracted
+Offset-loop phase margin, any code                   87.1 deg        86.2 deg, ss_cold      60 deg min     extracted
+TIA peaking, any code                                0 dB            0.34 dB, ss_cold       1 dB max       extracted
+PRBS7 eye opening over the mean level difference     0.986           0.983, ss_cold         0.6 min        extracted
+PRBS7 eye opening at code 0                          0.981           0.952, ss_cold         0.6 min        extracted
+Output offset, 30 mismatch samples                   8.8 mV          8.9 mV, ss_hot         20 mV max      extracted
+Output offset under PRBS7, 3 samples                 1.7 mV          3.0 mV, ss_cold        20 mV max      extracted
+Output 30 to 35 us after power-up                    0.13 mV         1.2 mV, ss_hot         20 mV max      extracted
+Model transimpedance less the transistors', 10 MHz   0.0018 dB       0.0024 dB, ss_cold     0.5 dB max     model
+Model power-up until within 20 mV, codes 0 and 3     16.5 us         19.6 us, ss_hot        30 us max      model
+===================================================  ==============  =====================  =============  =========
+
+The transistors' own power-up time, printed by the model testbench beside the model's, is 16.5 us at tt and 19.8 us at ss_hot, code 3. Input-referred noise at codes 0 to 2 is a stretch goal of 200 nA. Codes 0 and 1 miss it (441 nA and 298 nA), see the gain-code table.
+
+Curves
+------
+
+Transimpedance at the four codes (``signoff sim signoff/habrix.toml ac --corner tt``, extracted):
+
+.. image:: transimpedance_tt.png
+
+The PRBS7 eye at 400 Mb/s, 4 to 36 uA with 50 ps edges, code 3, folded over two unit intervals, at tt and at ss_cold, the worst corner of the eye row (``make eye`` and ``signoff sim signoff/habrix.toml eye --corner ss_cold``, extracted). The eye is 409 mV high at tt and 518 mV at ss_cold, where the transimpedance is highest. Both pictures also show the first two unit intervals, as the output leaves its rest point.
 
 .. image:: eye_tt.png
+
+.. image:: eye_ss_cold.png
+
+Input-referred current noise density at code 3 (``signoff sim signoff/habrix.toml noise --corner tt``, extracted), the output noise over the transimpedance at each frequency. It is 5.2 pA/rtHz at 10 MHz and 5.1 to 5.7 pA/rtHz from 3 MHz to 300 MHz. It rises below the loops' low-frequency corner, where the loops remove the signal as well as the noise, and above the bandwidth.
+
+.. image:: noise_tt.png
+
+Loop gain of both loops at code 3 (``signoff sim signoff/habrix.toml loops --corner tt --at gain=3``, extracted). The return loop crosses unity at 48.0 kHz with 102.6 deg of phase margin and the offset loop at 61.7 kHz with 87.7 deg. Neither integrator is ideal. The OTA output conductance limits the loop gain at 1 Hz to 13.2 dB for the return loop and 29.3 dB for the offset loop, and the offset loop absorbs what the return loop leaves.
+
+.. image:: loops_tt.png
+
+Power-up with 20 uA of photocurrent at code 3, transistors against the model with the parameters from the same run (``make model``). The output is first driven by the uncancelled photocurrent, the return integrator then brings the sink into conduction, and the offset integrator walks down from vdd to its reference.
+
+.. image:: powerup_tt.png
 
 The supply current moves with the corner, mostly in the two self-biased TIA inverters:
 
@@ -98,6 +153,46 @@ The two loops cannot fight. The return loop forces the TIA outputs together, and
 
 Every tail, pair, follower and integrator window keeps its margin over a PRBS7 period at every corner (``operating_point.rst``). The crossings beyond the sign-off corners are in ``crossed_corners.rst``.
 
+Model
+-----
+
+``model/rx_frontend.sv`` is a real-number model of rx_frontend with the same pins (iin and ibias as currents, vdd and vss as voltages, outp and outn as voltages, g1 and g0 as logic). It runs in Icarus Verilog (``iverilog -g2012``) on a fixed step of 100 ps, and each block is a few lines of its equations:
+
+==============  ============================================================================================
+Block           Model
+==============  ============================================================================================
+TIA pair        vd - vt = R (iin - isink), one pole
+vga1, vga2      gain and pole for each level of its gain pin, tanh limits with their own top and bottom
+steering pair   tanh of the integrator 2 output against vdd, for each level of g0, added at the stage-1 output
+buffer          gain, pole, offset and output common mode
+return loop     OTA 1 as a tanh-limited transconductance with its output conductance into C1, output window,
+                sink as a degenerated square law, vg = vth + r i + k sqrt(i)
+offset loop     1 MHz input filter, OTA 2 as above into C2 tied to vdd, output window
+bias            every current limit scales with ibias, which ramps with the supply
+==============  ============================================================================================
+
+Both integrators start where the transistors do at power-up (C1 at 0 V, C2 at vdd). The model testbench ``model`` (``scripts/model.tcl``) characterises the extracted core at the corner on its own: the whole front end at 20 uA for the rest point and the reference transimpedance, then each block with its neighbours held at rest by voltage sources and both loops open (gain and pole from AC, limits and OTA curves from operating points swept one by one, C1, C2 and the OTA output conductances from the current into the held integrator node at 10 kHz, the sink's current out of the held TIA input). It writes ``params.svh`` and ``params.txt`` in its run folder, runs the transistors' power-up and the model, and prints both figures and the transistors' own power-up time. Nothing is carried from one run to another.
+
+================  ===================  ==================  =====================  ==================
+Corner, code      Transistors, 10 MHz  Model less the      Power-up, transistors  Power-up, model
+                  (dBohm)              transistors (dB)    (us)                   (us)
+================  ===================  ==================  =====================  ==================
+tt, 0             61.49                0.0018              12.1                   12.4
+tt, 3             82.33                0.0009              16.5                   16.5
+ss_cold, 0        64.39                0.0024              15.8                   15.4
+ss_cold, 3        84.28                0.0007              19.3                   19.0
+ss_hot, 0         63.26                0.0013              14.2                   14.8
+ss_hot, 3         83.66                0.0005              19.8                   19.6
+ff_cold, 0        59.67                0.0019              9.8                    10.2
+ff_cold, 3        80.32                0.0011              13.8                   14.0
+ff_hot, 0         59.39                0.0016              7.8                    9.1
+ff_hot, 3         79.49                0.0012              13.5                   14.1
+================  ===================  ==================  =====================  ==================
+
+The table is from ``signoff sim signoff/habrix.toml model`` (extracted core, all five corners). The transimpedance agrees closely because the model's gains are the blocks' own gains at 10 MHz taken below their poles. The figure checks that the blocks, characterised apart, compose to the whole front end and that the model's signal path carries them. The power-up times agree within 1.3 us. The largest difference, at ff_hot and code 0, is in the first microsecond, where the model's return integrator already rises during the supply ramp and the transistors' does not.
+
+``make ramp`` runs a record too long for CI through the model with the parameters of ``make model`` at tt, code 3: power-up in the dark, then the light rises from 0 to 36 uA over 1 ms. The output stays within 2.0 mV of zero from the end of the dark period to the end of the ramp, its largest excursion being at the start in the dark. Integrator 1 moves from 0.67 V to 1.16 V and integrator 2 from 0.99 V to 1.23 V, inside its window of 0.63 V to 1.71 V, because the offset loop absorbs the error that the return loop's finite gain leaves at the TIA outputs. The model is not checked against the transistors in the dark.
+
 Layout
 ------
 
@@ -120,6 +215,8 @@ loops        loop gain of each loop at the given code, TIA peaking; phase margin
 startup      1 us supply ramp with 20 uA, 35 us transient; largest output from 30 to 35 us, settling time
 data_offset  10 us of PRBS7 per mismatch sample; mean output over the last two periods
 op           operating point and one PRBS7 period at code 3 (schematic); block currents, saturation margins, output range
+model        block runs at the corner, transistor power-up, the model in Icarus, at codes 0 and 3; model less transistor
+             transimpedance at 10 MHz, power-up time of the model and of the transistors
 ===========  ===============================================================================================================
 
 Every testbench instantiates rx_core and the buffer, feeds the gain pins through 1 kohm and the bias through a 10 Mohm, 0.2 pF source, loads each output with 200 fF, and models the photodiode as a current source with 300 fF across it behind 10 ohm. The wire between core and buffer is estimated at 20 fF per side in the buffer's schematic. Open items are listed in ``signoff/pending``.

@@ -48,7 +48,7 @@ The plan was reviewed before design work against the requirements alone, by work
      - Integrator 1 sees only 80 mV before the sink conducts, and integrator 2 starts far from its reference, so power-up takes 20 to 36 us.
      - Degenerated sink, C2 tied to vdd, gm/Itail at most 6 per volt, and both OTAs sized for settling, not for crossover alone.
      - startup row at five corners, model_settling rows
-     - Within 20 mV after 13.5 to 19.8 us (ff_hot to ss_hot), and at most 1.2 mV from 30 to 35 us (ss_hot). The model rows are not built yet and stand in ``signoff/pending``.
+     - Within 20 mV after 13.5 to 19.8 us (ff_hot to ss_hot), and at most 1.2 mV from 30 to 35 us (ss_hot). The model, with the sink's square law, the OTA current limits and the integrator windows, settles in 9.1 to 19.6 us at codes 0 and 3 over the five corners, within 1.3 us of the transistors.
    * - D7
      - serious
      - An 18.0 dB code table falls to 17.5 dB at 85 C.
@@ -145,3 +145,21 @@ The plan was reviewed before design work against the requirements alone, by work
      - The steering reference is filtered (150 kohm into 1.8 pF). The tails stay as they are, because a quieter tail needs more vdsat and the vga1 tails keep only 60 mV at ss_cold. Stretch rows give the noise at codes 0, 1 and 2 against 200 nA in every run.
      - noise testbench, noise_code rows
      - 441, 298, 101 and 76 nA at codes 0 to 3 at tt. Codes 0 and 1 miss the stretch rows.
+   * - M1
+     - moderate
+     - Neither integrator is ideal. The OTA output conductance (0.51 uS for OTA 1, 0.23 uS for OTA 2 at tt) against gm of 9.0 uS and 15.0 uS limits the loop gain at 1 Hz to 13.2 dB (return) and 29.3 dB (offset). The return loop leaves an error at the TIA outputs that grows with the photocurrent, and the offset loop must absorb it. A model with ideal integrators would hide this.
+     - The model carries each OTA's output conductance, measured at the held integrator node, and the light ramp through the model checks that integrator 2 stays inside its window from dark to 36 uA.
+     - ``make ramp`` (model, tt, code 3), model_settling rows
+     - Integrator 2 moves from 0.99 V to 1.23 V over the ramp, inside its 0.63 V to 1.71 V window, and the output stays within 2.0 mV.
+   * - M2
+     - minor
+     - The model's transimpedance is the product of block gains that the model testbench measures itself, so the model_transimpedance row cannot find an error in the transistors. It finds an error in the characterisation or in the model's signal path.
+     - The model's power-up is compared with the transistors' at every corner and code, and the transistors' time is printed beside the model's in every run.
+     - model testbench
+     - Model less transistors at most 0.0024 dB at 10 MHz. Power-up within 1.3 us (ff_hot, code 0).
+   * - M3
+     - moderate
+     - A slip in OTA 2's tail (a tenth of its width) cuts its current to a twelfth. The transistors then slew C2 at about 24 mV/us, and the model must show the same through its parameters, not through a typed-in value.
+     - The OTA current limits come from an operating-point sweep of the held OTA, so the fault reaches the model's slew rate. The slip is a planted fault aimed at the model_settling row.
+     - fault narrow_offset_tail
+     - See the faults of the last ``signoff run signoff/habrix.toml``.

@@ -93,3 +93,24 @@ Bandwidth at the fast, hot, high-resistance crossing
 #. A TIA NMOS of 0.18 um instead of 0.15 um (6.6 um wide, so the trip point stays put) raises the inverter's output resistance. The extracted bandwidth at that crossing rose to 237 MHz, and at tt from 303 MHz to 321 MHz.
 
 The crossing still misses the specification's 250 MHz by 5 %, and stands in ``signoff/pending`` with its figure. The locked corners pair the fast process with low resistors, where it gives 331 MHz (ff_hot, extracted).
+
+Model figures printed twice
+---------------------------
+
+The first model testbench run stopped at once because the whole-front-end deck printed zt_db twice with different values. ngspice's ``meas`` prints its result under the vector's own name, here with more digits than the ``echo`` that printed the figure. The measure vectors now have names of their own (zt10, tia_pole), and the reader still fails on a figure printed twice with two values.
+
+Slow sweeps in the model testbench
+----------------------------------
+
+The first block runs of the extracted core took over 2 minutes for each DC sweep of 161 points, against 7 s for the same deck outside signoff. signoff's start-up file selects ngspice's HSPICE compatibility (``ngbehavior=hsa``), and under it every point of a DC sweep restarted with gmin stepping. Its results agreed with the plain run to 1e-6 V. The sweeps are now operating points one by one in a ``foreach`` loop with ``alter``, 41 points in about 10 s, and the whole model testbench takes about 2.5 minutes for a corner and code. Only operating points and AC are used, under signoff's own settings.
+
+Notes mixed into the sweep points
+---------------------------------
+
+ngspice writes its gmin-stepping notes to stderr without buffering and the printed points to stdout with buffering, so a log that held both had a note in the middle of a point. The model testbench keeps stderr in a file of its own and reads both files for errors.
+
+Planted tail fault left the tail open
+-------------------------------------
+
+The first version of the narrow-tail fault changed only the width of OTA 2's tail in the layout. The shorter drain diffusion then ended below the via at 12.2 um, so LVS found the tail net open rather than the narrow device. The fault's patch also moves the drain via and its wire down to 7.04 um, and the patched layout matches the patched schematic in LVS.
+

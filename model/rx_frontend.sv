@@ -1,0 +1,193 @@
+// habrix receiver front end, real-number model
+// every parameter comes from the block runs of scripts/model.tcl at one corner; none has a usable default
+
+`timescale 1ps/1ps
+
+module rx_frontend #(
+    parameter real STEP = 100e-12,
+    parameter real VDD = 0.0,
+    parameter real IBIAS = 20e-6,
+
+    // tia pair, vd - vt against photocurrent less sink current
+    parameter real TIA_R = 0.0,
+    parameter real TIA_POLE = 0.0,
+
+    // stages, one set for each level of the gain pin
+    parameter real VGA1_GAIN_LO = 0.0,
+    parameter real VGA1_GAIN_HI = 0.0,
+    parameter real VGA1_POLE_LO = 0.0,
+    parameter real VGA1_POLE_HI = 0.0,
+    parameter real VGA1_TOP_LO = 0.0,
+    parameter real VGA1_TOP_HI = 0.0,
+    parameter real VGA1_BOTTOM_LO = 0.0,
+    parameter real VGA1_BOTTOM_HI = 0.0,
+    parameter real VGA2_GAIN_LO = 0.0,
+    parameter real VGA2_GAIN_HI = 0.0,
+    parameter real VGA2_POLE_LO = 0.0,
+    parameter real VGA2_POLE_HI = 0.0,
+    parameter real VGA2_TOP_LO = 0.0,
+    parameter real VGA2_TOP_HI = 0.0,
+    parameter real VGA2_BOTTOM_LO = 0.0,
+    parameter real VGA2_BOTTOM_HI = 0.0,
+
+    // buffer
+    parameter real BUFFER_GAIN = 0.0,
+    parameter real BUFFER_POLE = 0.0,
+    parameter real BUFFER_OFFSET = 0.0,
+    parameter real OUTPUT_COMMON = 0.0,
+
+    // return loop: ota 1 with its output conductance into c1, degenerated sink
+    parameter real RETURN_GM = 0.0,
+    parameter real RETURN_OFFSET = 0.0,
+    parameter real RETURN_UP = 0.0,
+    parameter real RETURN_DOWN = 0.0,
+    parameter real RETURN_C = 0.0,
+    parameter real RETURN_G = -1.0,
+    parameter real RETURN_REST = 0.0,
+    parameter real RETURN_LOW = 0.0,
+    parameter real RETURN_HIGH = 0.0,
+    parameter real SINK_VTH = 0.0,
+    parameter real SINK_R = 0.0,
+    parameter real SINK_ROOT = 0.0,
+
+    // offset loop: input filter, ota 2 with its output conductance into c2 to vdd, steering into the stage-1 loads
+    parameter real FILTER_POLE = 0.0,
+    parameter real OFFSET_GM = 0.0,
+    parameter real OFFSET_OFFSET = 0.0,
+    parameter real OFFSET_UP = 0.0,
+    parameter real OFFSET_DOWN = 0.0,
+    parameter real OFFSET_C = 0.0,
+    parameter real OFFSET_G = -1.0,
+    parameter real OFFSET_REST = 0.0,
+    parameter real OFFSET_LOW = 0.0,
+    parameter real OFFSET_HIGH = 0.0,
+    parameter real STEER_GAIN_LO = 0.0,
+    parameter real STEER_GAIN_HI = 0.0,
+    parameter real STEER_ZERO_LO = 0.0,
+    parameter real STEER_ZERO_HI = 0.0,
+    parameter real STEER_TOP_LO = 0.0,
+    parameter real STEER_TOP_HI = 0.0,
+    parameter real STEER_BOTTOM_LO = 0.0,
+    parameter real STEER_BOTTOM_HI = 0.0
+) (
+    input real iin,
+    input real ibias,
+    input logic g1,
+    input logic g0,
+    output real outp,
+    output real outn,
+    input real vdd,
+    input real vss
+);
+
+    localparam real PI = 3.141592653589793;
+
+    // state
+    real tia = 0.0;            // vd - vt
+    real stage1 = 0.0;         // v1p - v1n
+    real stage2 = 0.0;         // vop - von
+    real buffered = 0.0;       // outp - outn
+    real filtered = 0.0;       // ota 2 input
+    real return_out = 0.0;     // c1 to vss, discharged at power-up
+    real offset_across = 0.0;  // c2 to vdd, discharged at power-up
+    real offset_out;
+    real sink;
+
+    // share of the distance to a new value that one pole covers in one step
+    function automatic real follow(input real pole);
+        follow = 1.0 - $exp(-2.0 * PI * pole * STEP);
+    endfunction
+
+    // smooth limit with its own top and bottom, unit slope at zero, nothing while unbiased
+    function automatic real limit(input real x, input real top, input real bottom);
+        if (top <= 0.0 || bottom >= 0.0)
+            limit = 0.0;
+        else if (x >= 0.0)
+            limit = top * $tanh(x / top);
+        else
+            limit = bottom * $tanh(x / bottom);
+    endfunction
+
+    // degenerated square law, vg = vth + r i + root sqrt(i), solved for i
+    function automatic real sink_current(input real gate);
+        real overdrive, root;
+        overdrive = gate - SINK_VTH;
+        if (overdrive <= 0.0)
+            sink_current = 0.0;
+        else begin
+            root = (-SINK_ROOT + $sqrt(SINK_ROOT * SINK_ROOT + 4.0 * SINK_R * overdrive)) / (2.0 * SINK_R);
+            sink_current = root * root;
+        end
+    endfunction
+
+    // every parameter must have come from a block run
+    initial begin
+        if (VDD <= 0.0 || TIA_R == 0.0 || TIA_POLE <= 0.0
+                || VGA1_GAIN_LO == 0.0 || VGA1_GAIN_HI == 0.0 || VGA2_GAIN_LO == 0.0 || VGA2_GAIN_HI == 0.0
+                || VGA1_POLE_LO <= 0.0 || VGA1_POLE_HI <= 0.0 || VGA2_POLE_LO <= 0.0 || VGA2_POLE_HI <= 0.0
+                || VGA1_TOP_LO <= 0.0 || VGA1_TOP_HI <= 0.0 || VGA2_TOP_LO <= 0.0 || VGA2_TOP_HI <= 0.0
+                || VGA1_BOTTOM_LO >= 0.0 || VGA1_BOTTOM_HI >= 0.0 || VGA2_BOTTOM_LO >= 0.0 || VGA2_BOTTOM_HI >= 0.0
+                || BUFFER_GAIN == 0.0 || BUFFER_POLE <= 0.0 || OUTPUT_COMMON <= 0.0
+                || RETURN_GM == 0.0 || RETURN_UP <= 0.0 || RETURN_DOWN >= 0.0 || RETURN_C <= 0.0
+                || RETURN_G < 0.0 || RETURN_REST <= 0.0 || OFFSET_G < 0.0 || OFFSET_REST <= 0.0
+                || RETURN_HIGH <= RETURN_LOW || SINK_VTH <= 0.0 || SINK_R <= 0.0 || SINK_ROOT <= 0.0
+                || FILTER_POLE <= 0.0 || OFFSET_GM == 0.0 || OFFSET_UP <= 0.0 || OFFSET_DOWN >= 0.0
+                || OFFSET_C <= 0.0 || OFFSET_HIGH <= OFFSET_LOW
+                || STEER_GAIN_LO == 0.0 || STEER_GAIN_HI == 0.0
+                || STEER_TOP_LO <= 0.0 || STEER_TOP_HI <= 0.0 || STEER_BOTTOM_LO >= 0.0 || STEER_BOTTOM_HI >= 0.0)
+            $fatal(1, "rx_frontend: a parameter is missing or has the wrong sign");
+    end
+
+    always #(STEP * 1e12) begin : step
+        real bias, a1, p1, top1, bottom1, a2, p2, top2, bottom2;
+        real steer_gain, steer_zero, steer_top, steer_bottom, drive, current;
+
+        // every block is biased from the reference current, which ramps with the supply
+        bias = ibias / IBIAS;
+        if (bias > 1.0) bias = 1.0;
+        if (bias < 0.0) bias = 0.0;
+
+        a1 = g1 ? VGA1_GAIN_HI : VGA1_GAIN_LO;
+        p1 = g1 ? VGA1_POLE_HI : VGA1_POLE_LO;
+        top1 = bias * (g1 ? VGA1_TOP_HI : VGA1_TOP_LO);
+        bottom1 = bias * (g1 ? VGA1_BOTTOM_HI : VGA1_BOTTOM_LO);
+        a2 = g0 ? VGA2_GAIN_HI : VGA2_GAIN_LO;
+        p2 = g0 ? VGA2_POLE_HI : VGA2_POLE_LO;
+        top2 = bias * (g0 ? VGA2_TOP_HI : VGA2_TOP_LO);
+        bottom2 = bias * (g0 ? VGA2_BOTTOM_HI : VGA2_BOTTOM_LO);
+        steer_gain = g0 ? STEER_GAIN_HI : STEER_GAIN_LO;
+        steer_zero = g0 ? STEER_ZERO_HI : STEER_ZERO_LO;
+        steer_top = bias * (g0 ? STEER_TOP_HI : STEER_TOP_LO);
+        steer_bottom = bias * (g0 ? STEER_BOTTOM_HI : STEER_BOTTOM_LO);
+
+        // tia pair and return loop
+        sink = sink_current(return_out);
+        tia = tia + follow(TIA_POLE) * (TIA_R * (iin - sink) - tia);
+        current = limit(RETURN_GM * (tia - RETURN_OFFSET), bias * RETURN_UP, bias * RETURN_DOWN)
+                - bias * RETURN_G * (return_out - RETURN_REST);
+        if (current > 0.0 && return_out >= vdd - (VDD - RETURN_HIGH)) current = 0.0;
+        if (current < 0.0 && return_out <= RETURN_LOW) current = 0.0;
+        return_out = return_out + current * STEP / RETURN_C;
+
+        // steering pair, set by c2 against vdd
+        offset_out = vdd - offset_across;
+        drive = limit(steer_gain * (offset_out - vdd - steer_zero), steer_top, steer_bottom);
+
+        // signal path
+        stage1 = stage1 + follow(p1) * (limit(a1 * tia, top1, bottom1) + drive - stage1);
+        stage2 = stage2 + follow(p2) * (limit(a2 * stage1, top2, bottom2) - stage2);
+        buffered = buffered + follow(BUFFER_POLE) * (BUFFER_GAIN * stage2 + BUFFER_OFFSET - buffered);
+
+        // offset integrator
+        filtered = filtered + follow(FILTER_POLE) * (stage2 - filtered);
+        current = limit(OFFSET_GM * (filtered - OFFSET_OFFSET), bias * OFFSET_UP, bias * OFFSET_DOWN)
+                - bias * OFFSET_G * (offset_out - vdd + VDD - OFFSET_REST);
+        if (current > 0.0 && offset_out >= vdd - (VDD - OFFSET_HIGH)) current = 0.0;
+        if (current < 0.0 && offset_out <= OFFSET_LOW) current = 0.0;
+        offset_across = offset_across - current * STEP / OFFSET_C;
+    end
+
+    assign outp = OUTPUT_COMMON * vdd / VDD + 0.5 * buffered;
+    assign outn = OUTPUT_COMMON * vdd / VDD - 0.5 * buffered;
+
+endmodule

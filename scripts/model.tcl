@@ -1,0 +1,626 @@
+# tclsh scripts/model.tcl
+# signoff command bench: block runs of the core at the corner, then the model in icarus
+
+namespace eval model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable stop 40e-6
+    variable window 20e-3
+    variable sine 1e-6
+    variable frequency 10e6
+}
+
+# a finite decimal number, which nan and inf are not
+proc model::number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+# figures that a run printed as "name = number"
+proc model::figures {path names} {
+    if {![file isfile $path]} {
+        error "no log $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set found {}
+    foreach line $lines {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {$name ni $names} {
+            continue
+        }
+        if {![number $value]} {
+            error "[file tail $path]: $name is not a number: $line"
+        }
+        if {[dict exists $found $name] && [dict get $found $name] != $value} {
+            error "[file tail $path]: $name is printed twice with different values"
+        }
+        dict set found $name $value
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "[file tail $path] gives no $name"
+        }
+    }
+    return $found
+}
+
+# rows of numbers from wrdata, x first
+proc model::curve {path {columns 2}} {
+    if {![file isfile $path]} {
+        error "no curve $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] < $columns} {
+            error "[file tail $path] line $number has fewer than $columns columns"
+        }
+        set row [lrange $line 0 [expr {$columns - 1}]]
+        foreach value $row {
+            if {![model::number $value]} {
+                error "[file tail $path] line $number is not numeric: $line"
+            }
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 3} {
+        error "[file tail $path] holds fewer than three points"
+    }
+    return $rows
+}
+
+# points of one sweep that a run printed as "point name x y"
+proc model::sweep {path name} {
+    if {![file isfile $path]} {
+        error "no log $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set rows {}
+    foreach line $lines {
+        if {[lindex $line 0] ne "point" || [lindex $line 1] ne $name} {
+            continue
+        }
+        lassign [lrange $line 2 end] x y
+        if {[llength $line] != 4 || ![number $x] || ![number $y]} {
+            error "[file tail $path]: garbled point of $name: $line"
+        }
+        lappend rows [list $x $y]
+    }
+    if {[llength $rows] < 3} {
+        error "[file tail $path] gives fewer than three points of $name"
+    }
+    return $rows
+}
+
+# evenly spaced values from first to last
+proc model::points {first last count} {
+    set values {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend values [format %.4f [expr {$first + ($last - $first) * $i / ($count - 1.0)}]]
+    }
+    return $values
+}
+
+# x shifted and turned, for sweeps of one side of a pair
+proc model::remap {curve offset sign} {
+    set result {}
+    foreach point $curve {
+        lassign $point x y
+        lappend result [list [expr {$offset + $sign * $x}] $y]
+    }
+    return [lsort -real -index 0 $result]
+}
+
+# first x at which y crosses level, interpolated
+proc model::crossing {curve level} {
+    lassign [lindex $curve 0] x0 y0
+    foreach point [lrange $curve 1 end] {
+        lassign $point x1 y1
+        if {($y0 - $level) * ($y1 - $level) <= 0 && $y1 != $y0} {
+            return [expr {$x0 + ($level - $y0) * ($x1 - $x0) / ($y1 - $y0)}]
+        }
+        set x0 $x1
+        set y0 $y1
+    }
+    error "the curve never reaches $level"
+}
+
+# y at x, interpolated between the samples around it
+proc model::value {curve x} {
+    set previous {}
+    foreach point $curve {
+        if {[lindex $point 0] >= $x && $previous ne {}} {
+            lassign $previous x0 y0
+            lassign $point x1 y1
+            return [expr {$y0 + ($x - $x0) * ($y1 - $y0) / ($x1 - $x0)}]
+        }
+        set previous $point
+    }
+    error "$x lies outside the curve"
+}
+
+# dy/dx at x over the samples around it
+proc model::slope {curve x} {
+    set previous {}
+    foreach point $curve {
+        if {[lindex $point 0] >= $x && $previous ne {}} {
+            lassign $previous x0 y0
+            lassign $point x1 y1
+            return [expr {double($y1 - $y0) / ($x1 - $x0)}]
+        }
+        set previous $point
+    }
+    error "$x lies outside the curve"
+}
+
+# limit L of L tanh(gain x / L) through the point (x, y), very large where the curve is straight
+proc model::reach {gain x y} {
+    set straight [expr {$gain * $x}]
+    if {$straight * $y <= 0} {
+        error "the curve turns against its slope: [format %.4g $y] where the slope gives [format %.4g $straight]"
+    }
+    set sign [expr {$y > 0 ? 1.0 : -1.0}]
+    set u [expr {abs($straight)}]
+    set target [expr {abs($y)}]
+    if {$target >= $u * (1 - 1e-6)} {
+        return [expr {$sign * 1e3}]
+    }
+    set low $target
+    set high 1e3
+    for {set i 0} {$i < 200} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {$middle * tanh($u / $middle) < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {$sign * 0.5 * ($low + $high)}]
+}
+
+# gain, zero and both limits of a stage, ota or steering curve
+# the gain is the curve's own slope at its zero unless one is given
+proc model::saturating {curve {gain {}}} {
+    set zero [crossing $curve 0.0]
+    if {$gain eq {}} {
+        set gain [slope $curve $zero]
+    }
+    set limits {}
+    foreach point [list [lindex $curve 0] [lindex $curve end]] {
+        lassign $point x y
+        lappend limits [reach $gain [expr {$x - $zero}] $y]
+    }
+    lassign [lsort -real $limits] bottom top
+    if {$top <= 0 || $bottom >= 0} {
+        error "the curve does not span both signs"
+    }
+    return [dict create gain $gain zero $zero top $top bottom $bottom]
+}
+
+# edges of an integrator's output window, where its current falls to half its value at rest
+proc model::window {up down rest} {
+    set push [value $up $rest]
+    set pull [value $down $rest]
+    if {$push <= 0 || $pull >= 0} {
+        error "the integrator does not push up and pull down at rest ([format %.3g $push] A, [format %.3g $pull] A)"
+    }
+    set high [lindex $up end 0]
+    foreach point $up {
+        lassign $point x y
+        if {$x > $rest && $y < 0.5 * $push} {
+            set high $x
+            break
+        }
+    }
+    set low [lindex $down 0 0]
+    foreach point [lreverse $down] {
+        lassign $point x y
+        if {$x < $rest && $y > 0.5 * $pull} {
+            set low $x
+            break
+        }
+    }
+    return [list $low $high]
+}
+
+# vg = vth + r i + root sqrt(i), least squares over the given current range
+proc model::sink {curve lowest highest} {
+    set base [lindex $curve 0 1]
+    set rows {}
+    foreach point $curve {
+        lassign $point gate current
+        set current [expr {$current - $base}]
+        if {$current >= $lowest && $current <= $highest} {
+            set micro [expr {$current * 1e6}]
+            lappend rows [list 1.0 $micro [expr {sqrt($micro)}] $gate]
+        }
+    }
+    if {[llength $rows] < 3} {
+        error "the sink carries between [format %.3g $lowest] and [format %.3g $highest] A at fewer than three points"
+    }
+    lassign [solve $rows] vth r root
+    set r [expr {$r * 1e6}]
+    set root [expr {$root * 1e3}]
+    if {$vth <= 0 || $r <= 0 || $root <= 0} {
+        error "the sink fit is not physical: vth $vth V, r $r ohm, root $root"
+    }
+    return [list $vth $r $root]
+}
+
+# least squares of rows {a1 a2 a3 b}, by the normal equations
+proc model::solve {rows} {
+    set n 3
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j 0} {$j <= $n} {incr j} {
+            set m($i,$j) 0.0
+        }
+    }
+    foreach row $rows {
+        for {set i 0} {$i < $n} {incr i} {
+            for {set j 0} {$j <= $n} {incr j} {
+                set m($i,$j) [expr {$m($i,$j) + [lindex $row $i] * [lindex $row $j]}]
+            }
+        }
+    }
+    for {set k 0} {$k < $n} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {abs($m($i,$k)) > abs($m($pivot,$k))} {
+                set pivot $i
+            }
+        }
+        if {abs($m($pivot,$k)) < 1e-12} {
+            error "the fit is singular"
+        }
+        for {set j 0} {$j <= $n} {incr j} {
+            set swap $m($k,$j)
+            set m($k,$j) $m($pivot,$j)
+            set m($pivot,$j) $swap
+        }
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set factor [expr {$m($i,$k) / $m($k,$k)}]
+            for {set j $k} {$j <= $n} {incr j} {
+                set m($i,$j) [expr {$m($i,$j) - $factor * $m($k,$j)}]
+            }
+        }
+    }
+    set result {}
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set sum $m($i,$n)
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set sum [expr {$sum - $m($i,$j) * [lindex $result [expr {$j - $i - 1}]]}]
+        }
+        set result [linsert $result 0 [expr {$sum / $m($i,$i)}]]
+    }
+    return $result
+}
+
+# gain below its pole, from its magnitude and sign at 10 MHz
+proc model::midband {magnitude sign pole} {
+    if {$sign == 0 || $pole <= 0} {
+        error "no sign or pole for a gain of $magnitude"
+    }
+    set factor [expr {sqrt(1.0 + pow(10e6 / $pole, 2))}]
+    return [expr {($sign > 0 ? 1.0 : -1.0) * $magnitude * $factor}]
+}
+
+# last time the output lies outside the window, zero if never, and whether it ends inside
+proc model::settling {wave window} {
+    set last 0.0
+    set outside 0
+    foreach point $wave {
+        lassign $point t y
+        if {abs($y) > $window} {
+            set last $t
+            set outside 1
+        } else {
+            set outside 0
+        }
+    }
+    return [list $last [expr {!$outside}]]
+}
+
+# amplitude at one frequency over the whole periods at the start of an evenly spaced record
+proc model::amplitude {wave frequency} {
+    set first [lindex $wave 0 0]
+    set step [expr {[lindex $wave 1 0] - $first}]
+    if {$step <= 0} {
+        error "the record does not advance in time"
+    }
+    set period [expr {1.0 / ($frequency * $step)}]
+    if {abs($period - round($period)) > 1e-6 * $period} {
+        error "a period is [format %.6g $period] samples, not a whole number"
+    }
+    set count [expr {int([llength $wave] / round($period)) * int(round($period))}]
+    if {$count == 0} {
+        error "the record is shorter than one period"
+    }
+    set in 0.0
+    set quadrature 0.0
+    set pi [expr {acos(-1)}]
+    set previous [expr {$first - $step}]
+    foreach point [lrange $wave 0 [expr {$count - 1}]] {
+        lassign $point t y
+        if {abs($t - $previous - $step) > 1e-3 * $step} {
+            error "the record is not evenly spaced at [format %.6g $t] s"
+        }
+        set previous $t
+        set phase [expr {2 * $pi * $frequency * $t}]
+        set in [expr {$in + $y * cos($phase)}]
+        set quadrature [expr {$quadrature + $y * sin($phase)}]
+    }
+    return [expr {2.0 * hypot($in, $quadrature) / $count}]
+}
+
+# deck from a template, with the netlist's names for inner nets
+proc model::deck {template name values flat} {
+    variable root
+    set path [file join $root benches model $template]
+    if {![file isfile $path]} {
+        error "no deck $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set map {}
+    dict for {key value} $values {
+        lappend map @$key@ $value
+    }
+    set text [string map $map $text]
+    if {$flat} {
+        regsub -all {xcore\.(x[a-z0-9]+)\.([a-z0-9_]+)} $text {xcore.\1_\2} text
+    }
+    if {[regexp {@[A-Za-z_]+@} $text token]} {
+        error "$template: nothing fills $token"
+    }
+    set channel [open $name w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# one ngspice run in the run folder, which must end cleanly
+# its notes go to stderr unbuffered, so they are kept apart from the printed figures
+proc model::simulate {template values flat {extra {}}} {
+    set name [file rootname $template]
+    set values [dict merge $values $extra]
+    deck $template $name.sp $values $flat
+    if {[catch {exec ngspice -b $name.sp > $name.log 2> $name.err} message]} {
+        error "ngspice $name.sp failed, see [file normalize $name.log]: [lindex [split $message \n] 0]"
+    }
+    foreach log [list $name.log $name.err] {
+        set channel [open $log]
+        set text [read $channel]
+        close $channel
+        foreach line [split $text \n] {
+            if {[regexp -nocase {^\s*error|fatal|transient op|no convergence|timestep too small} $line]} {
+                error "ngspice $name.sp: $line"
+            }
+        }
+    }
+    return $name.log
+}
+
+proc model::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+# parameters of the model from the block runs, as a dict of names and values
+proc model::characterise {code vdd values flat} {
+    set g1 [expr {$code / 2}]
+    set g0 [expr {$code % 2}]
+    dict set values sweep_stage [points -0.5 0.5 41]
+    dict set values sweep_ota [points -0.4 0.4 41]
+    dict set values sweep_integrator [points 0 $vdd 41]
+
+    # whole front end
+    set names {rest_vt rest_vd rest_iin rest_v1p rest_v1n rest_vop rest_von rest_outp rest_outn
+        rest_return_out rest_offset_out zt_db tia_ohm tia_sign tia_pole_hz}
+    set front [figures [simulate frontend.sp $values $flat] $names]
+    set values [dict merge $values $front]
+    dict with front {}
+    set p [dict create VDD $vdd]
+    dict set p TIA_R [midband $tia_ohm $tia_sign $tia_pole_hz]
+    dict set p TIA_POLE $tia_pole_hz
+
+    # stage 1 at both levels of g1, the steering pair at both levels of g0
+    set stage_codes [list $g0 [expr {2 + $g0}]]
+    set steering_codes [list [expr {2 * $g1}] [expr {2 * $g1 + 1}]]
+    set names {}
+    foreach c $stage_codes {
+        lappend names vga1_gain_c$c vga1_sign_c$c vga1_pole_hz_c$c
+    }
+    set log [simulate vga1.sp $values $flat [dict create codes_stage $stage_codes codes_steering $steering_codes]]
+    set stage [figures $log $names]
+    foreach level {LO HI} c $stage_codes {
+        set gain [midband [dict get $stage vga1_gain_c$c] [dict get $stage vga1_sign_c$c] \
+                [dict get $stage vga1_pole_hz_c$c]]
+        set fit [saturating [remap [sweep $log vga1_c$c] [expr {$rest_vd - $rest_vt}] -1] $gain]
+        dict set p VGA1_GAIN_$level $gain
+        dict set p VGA1_POLE_$level [dict get $stage vga1_pole_hz_c$c]
+        dict set p VGA1_TOP_$level [dict get $fit top]
+        dict set p VGA1_BOTTOM_$level [dict get $fit bottom]
+    }
+    foreach level {LO HI} c $steering_codes {
+        set fit [saturating [remap [sweep $log steering_c$c] [expr {-$vdd}] 1]]
+        dict set p STEER_GAIN_$level [dict get $fit gain]
+        dict set p STEER_ZERO_$level [dict get $fit zero]
+        dict set p STEER_TOP_$level [dict get $fit top]
+        dict set p STEER_BOTTOM_$level [dict get $fit bottom]
+    }
+
+    # stage 2 at both levels of g0
+    set names {}
+    foreach c $steering_codes {
+        lappend names vga2_gain_c$c vga2_sign_c$c vga2_pole_hz_c$c
+    }
+    set log [simulate vga2.sp $values $flat [dict create codes_stage $steering_codes]]
+    set stage [figures $log $names]
+    foreach level {LO HI} c $steering_codes {
+        set gain [midband [dict get $stage vga2_gain_c$c] [dict get $stage vga2_sign_c$c] \
+                [dict get $stage vga2_pole_hz_c$c]]
+        set fit [saturating [remap [sweep $log vga2_c$c] [expr {$rest_v1p - $rest_v1n}] 1] $gain]
+        dict set p VGA2_GAIN_$level $gain
+        dict set p VGA2_POLE_$level [dict get $stage vga2_pole_hz_c$c]
+        dict set p VGA2_TOP_$level [dict get $fit top]
+        dict set p VGA2_BOTTOM_$level [dict get $fit bottom]
+    }
+
+    # buffer and offset integrator
+    set log [simulate offset.sp $values $flat]
+    set names {buffer_gain buffer_sign buffer_pole_hz filter_pole_hz c2_farad offset_siemens}
+    set offset [figures $log $names]
+    dict with offset {}
+    set gain [midband $buffer_gain $buffer_sign $buffer_pole_hz]
+    dict set p BUFFER_GAIN $gain
+    dict set p BUFFER_POLE $buffer_pole_hz
+    dict set p BUFFER_OFFSET [expr {$rest_outp - $rest_outn - $gain * ($rest_vop - $rest_von)}]
+    dict set p OUTPUT_COMMON [expr {0.5 * ($rest_outp + $rest_outn)}]
+    set fit [saturating [remap [sweep $log offset_ota] [expr {$rest_vop - $rest_von}] 1]]
+    dict set p FILTER_POLE $filter_pole_hz
+    dict set p OFFSET_GM [dict get $fit gain]
+    dict set p OFFSET_OFFSET [dict get $fit zero]
+    dict set p OFFSET_UP [dict get $fit top]
+    dict set p OFFSET_DOWN [dict get $fit bottom]
+    dict set p OFFSET_C $c2_farad
+    dict set p OFFSET_G $offset_siemens
+    dict set p OFFSET_REST $rest_offset_out
+    lassign [window [sweep $log offset_window0.25] [sweep $log offset_window-0.25] $rest_offset_out] low high
+    dict set p OFFSET_LOW $low
+    dict set p OFFSET_HIGH $high
+
+    # return integrator and sink
+    set log [simulate return.sp $values $flat]
+    set return [figures $log {c1_farad return_siemens}]
+    set fit [saturating [remap [sweep $log return_ota] [expr {$rest_vd - $rest_vt}] 1]]
+    dict set p RETURN_GM [dict get $fit gain]
+    dict set p RETURN_OFFSET [dict get $fit zero]
+    dict set p RETURN_UP [dict get $fit top]
+    dict set p RETURN_DOWN [dict get $fit bottom]
+    dict set p RETURN_C [dict get $return c1_farad]
+    dict set p RETURN_G [dict get $return return_siemens]
+    dict set p RETURN_REST $rest_return_out
+    lassign [window [sweep $log return_window0.25] [sweep $log return_window-0.25] $rest_return_out] low high
+    dict set p RETURN_LOW $low
+    dict set p RETURN_HIGH $high
+    lassign [sink [sweep $log sink0.25] 2e-6 40e-6] vth r root
+    dict set p SINK_VTH $vth
+    dict set p SINK_R $r
+    dict set p SINK_ROOT $root
+
+    dict for {name value} $p {
+        if {![number $value]} {
+            error "parameter $name is not a number: $value"
+        }
+    }
+    return [list $p $zt_db]
+}
+
+# the include that the testbench reads
+proc model::include {parameters code vdd} {
+    variable stop
+    set channel [open params.svh w]
+    puts $channel "// written by scripts/model.tcl from the block runs in this folder"
+    puts $channel "`define RX_G1 [expr {$code / 2}]"
+    puts $channel "`define RX_G0 [expr {$code % 2}]"
+    puts $channel "`define RX_VDD $vdd"
+    puts $channel "`define RX_STOP $stop"
+    set items {}
+    dict for {name value} $parameters {
+        lappend items ".$name\([format %.9g $value]\)"
+    }
+    puts $channel "`define RX_PARAMETERS [join $items {, }]"
+    close $channel
+    set channel [open params.txt w]
+    dict for {name value} $parameters {
+        puts $channel [format "%-16s %.6g" $name $value]
+    }
+    close $channel
+}
+
+proc model::main {arguments} {
+    variable root
+    variable stop
+    variable window
+    variable sine
+    variable frequency
+    if {[llength $arguments] != 0} {
+        error "usage: tclsh scripts/model.tcl (through signoff, which sets SIGNOFF_DIR and the rest)"
+    }
+    set dir [environment SIGNOFF_DIR]
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+    set vdd [environment SIGNOFF_VDD]
+    set code [environment SIGNOFF_GAIN]
+    if {$code ni {0 1 2 3}} {
+        error "gain code $code is not one of 0 to 3"
+    }
+    cd $dir
+
+    # an extracted core is flat, so its inner nets carry the block's name with an underscore
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    set flat [expr {![regexp -line {^\.subckt\s+return_loop\s} $text]}]
+
+    set values [dict create HEADER $header NETLIST $netlist ROOT $root CODE $code vdd $vdd STOP $stop]
+    lassign [characterise $code $vdd $values $flat] parameters zt_transistor
+    include $parameters $code $vdd
+
+    # transistors from power-up
+    simulate powerup.sp $values $flat
+    set transistor [settling [curve powerup.dat 2] $window]
+
+    # model
+    if {[catch {exec iverilog -g2012 -o model.vvp -I $dir \
+            [file join $root model rx_frontend.sv] [file join $root model rx_frontend_tb.sv] \
+            > iverilog.log 2>@1} message]} {
+        error "iverilog failed, see [file normalize iverilog.log]: [lindex [split $message \n] 0]"
+    }
+    if {[catch {exec vvp -n model.vvp > vvp.log 2>@1} message]} {
+        error "the model run failed, see [file normalize vvp.log]: [lindex [split $message \n] 0]"
+    }
+    set channel [open vvp.log]
+    set log [read $channel]
+    close $channel
+    if {[regexp -nocase {fatal|error} $log]} {
+        error "the model run failed: [string trim $log]"
+    }
+    set model [settling [curve model_powerup.dat 2] $window]
+    set zt_model [expr {20 * log10([amplitude [curve model_sine.dat] $frequency] / $sine)}]
+
+    foreach {who result} [list "model's" $model "transistors'" $transistor] {
+        if {![lindex $result 1]} {
+            puts "note: the $who output is still outside 20 mV at the end of the [expr {$stop * 1e6}] us record, so its settling time is a lower bound"
+        }
+    }
+    puts [format "zt_transistor_db = %.4f" $zt_transistor]
+    puts [format "zt_model_db = %.4f" $zt_model]
+    puts [format "zt_error_db = %.4f" [expr {$zt_model - $zt_transistor}]]
+    puts [format "settle_us = %.3f" [expr {[lindex $model 0] * 1e6}]]
+    puts [format "transistor_settle_us = %.3f" [expr {[lindex $transistor 0] * 1e6}]]
+    return 0
+}
+
+# run only as a script, so the tests can source the procs
+if {[info exists ::argv0]
+        && [file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {model::main $::argv} message]} {
+        puts stderr "model.tcl: $message"
+        exit 1
+    }
+    exit 0
+}

@@ -1,6 +1,6 @@
 # Habrix
 
-Habrix is the receiver front end of a short-reach optical link in SKY130. It turns a photodiode current into a differential voltage with DC coupling all the way, with no coupling capacitor. A shunt-feedback inverter TIA and a matched dummy TIA form a pseudo-differential pair. A two-stage degenerated VGA sets four gains about 6.9 dB apart, and source followers drive the output pins. Two gm-C integrators keep the output centred: the return loop sinks the average photocurrent at the TIA input, and the offset loop steers current into the stage-1 loads. The offset loop's steering gain drops by nearly the stage-2 step whenever g0 raises stage 2, so its crossover moves by at most 1.34 times between gain codes. The core is drawn in Magic from the kit's device generators, and every row is held on its extracted netlist.
+Habrix is the receiver front end of a short-reach optical link in SKY130. It turns a photodiode current into a differential voltage with DC coupling all the way, with no coupling capacitor. A shunt-feedback inverter TIA and a matched dummy TIA form a pseudo-differential pair. A two-stage degenerated VGA sets four gains about 6.9 dB apart, and source followers drive the output pins. Two gm-C integrators keep the output centred: the return loop sinks the average photocurrent at the TIA input, and the offset loop steers current into the stage-1 loads. The offset loop's steering gain drops by nearly the stage-2 step whenever g0 raises stage 2, so its crossover moves by at most 1.34 times between gain codes. The core is drawn in Magic from the kit's device generators, and every row is held on its extracted netlist. A real-number SystemVerilog model, whose parameters come from block simulations of the extracted core at the same corner, stands in for the transistors in long records.
 
 ```
  photodiode         +---------------- rx_core (drawn, layout/) -----------------------+
@@ -13,11 +13,11 @@ Habrix is the receiver front end of a short-reach optical link in SKY130. It tur
                                                            vop/von -> buffer -> outp/outn
 ```
 
-The circuits are hand-written SPICE in `circuits/`, one block a file. The layout of rx_core is drawn by `layout/rx_core.tcl`, which Magic runs in batch (`make layout`), one block a Magic cell in its own file under `layout/`. The testbenches are plain ngspice decks in `benches/`. The sign-off configurations are `signoff/habrix.toml` (every row of the specification, on the extracted core with the buffer schematic) and `signoff/rx_core.toml` (DRC, LVS, extraction and the bandwidth row of the drawn core alone). The design is described in `doc/datasheet.rst`, the crossed corners in `doc/crossed_corners.rst`, and the design failures met so far in `doc/notes.rst`.
+The circuits are hand-written SPICE in `circuits/`, one block a file. The model is `model/rx_frontend.sv`, and its testbench `model` (`scripts/model.tcl` with the decks in `benches/model/`) characterises the blocks, runs the model in Icarus Verilog and compares it with the transistors. The layout of rx_core is drawn by `layout/rx_core.tcl`, which Magic runs in batch (`make layout`), one block a Magic cell in its own file under `layout/`. The testbenches are plain ngspice decks in `benches/`. The sign-off configurations are `signoff/habrix.toml` (every row of the specification, on the extracted core with the buffer schematic) and `signoff/rx_core.toml` (DRC, LVS, extraction and the bandwidth row of the drawn core alone). The design is described in `doc/datasheet.rst`, the crossed corners in `doc/crossed_corners.rst`, and the design failures met so far in `doc/notes.rst`.
 
 ## Results
 
-Every figure below comes from the last whole run of `signoff run signoff/habrix.toml` (the sign-off step of `make test`) on the netlist that Magic extracts from the drawn rx_core, with capacitance, and the buffer's schematic. The model rows are not measured because the model is not built yet. signoff itself calls a row met "on the schematic" while any cell of its testbench is a schematic, and every testbench holds the buffer, so the Source column names each cell. The stretch rows of the noise at codes 0, 1 and 2 gate nothing. "Worst" is the figure nearest its limit over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where a row asks, the gain codes and mismatch samples.
+Every figure below comes from the last whole run of `signoff run signoff/habrix.toml` (the sign-off step of `make test`). The testbench rows run on the netlist that Magic extracts from the drawn rx_core, with capacitance, and the buffer's schematic. The two model rows come from the model in Icarus Verilog with parameters from block simulations of that same netlist, and compare it with the transistors. signoff itself calls a row met "on the schematic" while any cell of its testbench is a schematic, and every testbench holds the buffer, so the Source column names each cell. The stretch rows of the noise at codes 0, 1 and 2 gate nothing. "Worst" is the figure nearest its limit over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where a row asks, the gain codes and mismatch samples.
 
 <!-- generated by scripts/results.tcl from build/signoff/habrix/spec/table.md, the table of the last signoff run signoff/habrix.toml -->
 | Row | Limit | Worst figure | Corner | Source | Status |
@@ -62,7 +62,21 @@ make eye     # the PRBS7 eye at typical on the extracted core, and its picture i
 make test    # Tcl tests, then signoff run on every configuration in signoff/
 ```
 
-Both commands install what they need from the distribution where it is missing (they run `apt-get`, so they need root), and both draw the core first (`make layout`, into build/layout/rx_core.gds). Further targets: `make op` writes the operating-point table `doc/operating_point.rst` from all five corners on the schematic, `make crossed` runs the crossed corners once into `doc/crossed_corners.rst`, `make plots` redraws the datasheet curves, and `make results` copies the table of the last sign-off run into this file. The layout picture `doc/layout.png` is drawn by `$PYTHON_EXE scripts/layoutplot.py`, which needs the klayout module.
+Both commands install what they need from the distribution where it is missing (they run `apt-get`, so they need root), and both draw the core first (`make layout`, into build/layout/rx_core.gds). Further targets:
+
+| target | what it does |
+|---|---|
+| `make model` | the model testbench at typical, gain codes 0 and 3: block runs, the model in Icarus Verilog, its two figures and the transistors' power-up time |
+| `make ramp` | after `make model`, a 1 ms light ramp from dark to 36 uA through the model at code 3 (results in doc/datasheet.rst) |
+| `make op` | the operating-point table `doc/operating_point.rst`, all five corners on the schematic |
+| `make crossed` | the crossed corners, once, into `doc/crossed_corners.rst` |
+| `make plots` | the datasheet curves in `doc/` |
+| `make results` | copies the table of the last sign-off run into this file |
+| `make release` | `signoff run --release` on every configuration, with the verdicts recorded below |
+
+The layout picture `doc/layout.png` is drawn by `$PYTHON_EXE scripts/layoutplot.py`, which needs the klayout module.
+
+There is no logic in Habrix. The gain pins drive the VGA switches through one inverter, so the specification's logic rows (a self-checking bench, a reset test and the OpenROAD flow) do not apply, and there is no logic fault.
 
 ## Tools
 
@@ -73,8 +87,18 @@ Both commands install what they need from the distribution where it is missing (
 | SKY130 PDK (sky130A under `$PDK_ROOT`) | device models |
 | Magic 8.3 with the kit's sky130A device generators | drawing the core |
 | KLayout | DRC and LVS inside signoff; the layout picture (its Python module) |
-| Tcl 8.6 with tcltest | stimulus, eye measurement, operating-point and crossed-corner tables, tests |
+| Tcl 8.6 with tcltest | stimulus, eye measurement, model characterisation, operating-point and crossed-corner tables, release record, tests |
+| Icarus Verilog 13 | the real-number model (`iverilog -g2012`) |
 | gnuplot | pictures |
 | GNU make, patch | build, and the planted faults that signoff applies |
 
 CI (`.ci/run`) installs the distribution packages, checks that every tool is present, runs `make test` and prints `signoff/pending`. On a clean clone with an empty HOME, `make test` took 677 s on 8 cores (the whole .ci/run 11 min 17 s). The specification rows of signoff/habrix.toml took 595 s on the extracted core, the run ended SIGNOFF OPEN with only the model rows open, and signoff/rx_core.toml ended SIGNOFF PASS. The table above is that run's.
+
+## Release record
+
+The verdict of each configuration's last `make release`. Only SIGNOFF PASS is signed off.
+
+<!-- generated by scripts/release.tcl from the logs of make release -->
+| Configuration | Date | Commit | Verdict |
+|---|---|---|---|
+<!-- end of release record -->

@@ -1,0 +1,3 @@
+# Design
+
+A readme with no release record.
