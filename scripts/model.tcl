@@ -136,32 +136,28 @@ proc model::crossing {curve level} {
     error "the curve never reaches $level"
 }
 
-# y at x, interpolated between the samples around it
-proc model::value {curve x} {
+# the two samples either side of x
+proc model::around {curve x} {
     set previous {}
     foreach point $curve {
         if {[lindex $point 0] >= $x && $previous ne {}} {
-            lassign $previous x0 y0
-            lassign $point x1 y1
-            return [expr {$y0 + ($x - $x0) * ($y1 - $y0) / ($x1 - $x0)}]
+            return [concat $previous $point]
         }
         set previous $point
     }
     error "$x lies outside the curve"
 }
 
+# y at x, interpolated between the samples around it
+proc model::value {curve x} {
+    lassign [around $curve $x] x0 y0 x1 y1
+    return [expr {$y0 + ($x - $x0) * double($y1 - $y0) / ($x1 - $x0)}]
+}
+
 # dy/dx at x over the samples around it
 proc model::slope {curve x} {
-    set previous {}
-    foreach point $curve {
-        if {[lindex $point 0] >= $x && $previous ne {}} {
-            lassign $previous x0 y0
-            lassign $point x1 y1
-            return [expr {double($y1 - $y0) / ($x1 - $x0)}]
-        }
-        set previous $point
-    }
-    error "$x lies outside the curve"
+    lassign [around $curve $x] x0 y0 x1 y1
+    return [expr {double($y1 - $y0) / ($x1 - $x0)}]
 }
 
 # limit L of L tanh(gain x / L) through the point (x, y), very large where the curve is straight
@@ -411,6 +407,25 @@ proc model::simulate {template values flat {extra {}}} {
     return $name.log
 }
 
+# the model with one of its testbenches, in the current folder, with params.svh from dir
+proc model::icarus {dir testbench} {
+    variable root
+    if {[catch {exec iverilog -g2012 -o model.vvp -I $dir \
+            [file join $root model rx_frontend.sv] [file join $root model $testbench] \
+            > iverilog.log 2>@1} message]} {
+        error "iverilog failed, see [file normalize iverilog.log]: [lindex [split $message \n] 0]"
+    }
+    if {[catch {exec vvp -n model.vvp > vvp.log 2>@1} message]} {
+        error "the model run failed, see [file normalize vvp.log]: [lindex [split $message \n] 0]"
+    }
+    set channel [open vvp.log]
+    set log [read $channel]
+    close $channel
+    if {[regexp -nocase {fatal|error} $log]} {
+        error "the model run failed: [string trim $log]"
+    }
+}
+
 proc model::environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "$name is not set; run this bench through signoff"
@@ -585,20 +600,7 @@ proc model::main {arguments} {
     set transistor [settling [curve powerup.dat 2] $window]
 
     # model
-    if {[catch {exec iverilog -g2012 -o model.vvp -I $dir \
-            [file join $root model rx_frontend.sv] [file join $root model rx_frontend_tb.sv] \
-            > iverilog.log 2>@1} message]} {
-        error "iverilog failed, see [file normalize iverilog.log]: [lindex [split $message \n] 0]"
-    }
-    if {[catch {exec vvp -n model.vvp > vvp.log 2>@1} message]} {
-        error "the model run failed, see [file normalize vvp.log]: [lindex [split $message \n] 0]"
-    }
-    set channel [open vvp.log]
-    set log [read $channel]
-    close $channel
-    if {[regexp -nocase {fatal|error} $log]} {
-        error "the model run failed: [string trim $log]"
-    }
+    icarus $dir rx_frontend_tb.sv
     set model [settling [curve model_powerup.dat 2] $window]
     set zt_model [expr {20 * log10([amplitude [curve model_sine.dat] $frequency] / $sine)}]
 

@@ -49,18 +49,10 @@ proc ramp::main {arguments} {
     if {![file isfile [file join $dir params.svh]]} {
         error "no model parameters in $dir; run make model first"
     }
-    set root $model::root
-    set work [file join $root build ramp]
+    set work [file join $model::root build ramp]
     file mkdir $work
     cd $work
-    if {[catch {exec iverilog -g2012 -o ramp.vvp -I $dir \
-            [file join $root model rx_frontend.sv] [file join $root model rx_frontend_ramp_tb.sv] \
-            > iverilog.log 2>@1} message]} {
-        error "iverilog failed, see [file normalize iverilog.log]: [lindex [split $message \n] 0]"
-    }
-    if {[catch {exec vvp -n ramp.vvp > vvp.log 2>@1} message]} {
-        error "the model run failed, see [file normalize vvp.log]: [lindex [split $message \n] 0]"
-    }
+    model::icarus $dir rx_frontend_ramp_tb.sv
     set record [model::curve model_ramp.dat 5]
 
     # settled in the dark first, then held while the light rises

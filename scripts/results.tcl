@@ -62,6 +62,34 @@ set transistors [join [concat \
         [lmap name $drawn {string cat "extracted " $name}] \
         [lmap name $plain {string cat "schematic " $name}]] ", "]
 
+# rows whose figure the model testbench prints, by their about text in the configuration and its include
+set model_rows {}
+set files [list [dict get $options -config]]
+if {[catch {open [dict get $options -config]} channel] == 0} {
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\s*include\s*=\s*"([^"]+)"} $line -> included]} {
+            lappend files $included
+        }
+    }
+    close $channel
+}
+foreach file $files {
+    if {[catch {open $file} channel]} {
+        fail "cannot read $file"
+    }
+    set figure ""
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\s*\[} $line]} {
+            set figure ""
+        }
+        regexp {^\s*figure\s*=\s*"([^"]+)"} $line -> figure
+        if {[regexp {^\s*about\s*=\s*"([^"]+)"} $line -> about] && [string match "model.*" $figure]} {
+            lappend model_rows $about
+        }
+    }
+    close $channel
+}
+
 # source of each figure, from the status words
 set rows {}
 foreach line [lrange $lines 2 end] {
@@ -74,6 +102,9 @@ foreach line [lrange $lines 2 end] {
         "*extracted*" {set source "extracted layout"}
         "*schematic*" {
             set source $transistors
+            if {$row in $model_rows} {
+                set source "model, parameters from $transistors"
+            }
             if {[llength $drawn] > 0} {
                 set status [string map {" on the schematic" ""} $status]
             }
