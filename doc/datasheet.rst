@@ -137,17 +137,17 @@ The buffer output common mode rests at 0.36 V (ss_cold) to 1.01 V (ff_hot). Unde
 Blocks
 ------
 
-==============  =================================================================================================  =================
-Block           Contents                                                                                           Current, tt
-==============  =================================================================================================  =================
-tia, dummy tia  lvt inverter (6.6 um NMOS at 0.18 um, 64 um PMOS), 4.6 kohm rf with 12 fF across                  0.92 mA each
-vga1            lvt pair, split 300 uA tails, 1.7 kohm loads, 1.1 or 8.5 kohm degeneration                        0.6 mA
-vga2            lvt pair, split 300 uA tails, 1.8 kohm loads, 1.05 or 3.1 kohm degeneration                        0.6 mA
-buffer          lvt source followers 120 um wide with 150 uA tails, 200 fF load per side                           0.3 mA
-return_loop     PMOS-input 5T OTA with 45 kohm sources, C1 of 7 pF, sink with 10 kohm                              2 uA and the sink
+==============  ==================================================================================================  =================
+Block           Contents                                                                                            Current, tt
+==============  ==================================================================================================  =================
+tia, dummy tia  lvt inverter (6.6 um NMOS at 0.18 um, 64 um PMOS), 4.6 kohm rf with 12 fF across                    0.92 mA each
+vga1            lvt pair, split 300 uA tails, 1.7 kohm loads, 1.1 or 8.5 kohm degeneration                          0.6 mA
+vga2            lvt pair, split 300 uA tails, 1.8 kohm loads, 1.05 or 3.1 kohm degeneration                         0.6 mA
+buffer          lvt source followers 120 um wide with 150 uA tails, 200 fF load per side                            0.3 mA
+return_loop     PMOS-input 5T OTA with 45 kohm sources, C1 of 7 pF, sink with 10 kohm                               2 uA and the sink
 offset_loop     1 MHz input filter, NMOS-input 5T OTA, C2 of 16 pF to vdd, filtered reference diode, steering pair  59 uA
-bias            20 uA diode, 50 kohm and 2 pF filter to nbias                                                      20 uA
-==============  =================================================================================================  =================
+bias            20 uA diode, 50 kohm and 2 pF filter to nbias                                                       20 uA
+==============  ==================================================================================================  =================
 
 The two loops cannot fight. The return loop forces the TIA outputs together, and the offset loop acts after that point. Both integrators start discharged: C1 at 0 V and C2 at vdd, so that integrator 2 powers up near its reference. Both loops break at a 10 kohm resistor between the integrator and the gate that it drives. The loops testbench injects its test currents across these resistors (Tian's method, "Striving for Small-Signal Stability", IEEE Circuits and Devices Magazine, 2001), because a testbench cannot insert a series source into the cell.
 
@@ -190,6 +190,8 @@ ff_hot, 3         79.49                0.0012              13.5                 
 ================  ===================  ==================  =====================  ==================
 
 The table is from ``signoff sim signoff/habrix.toml model`` (extracted core, all five corners). The transimpedance agrees closely because the model's gains are the blocks' own gains at 10 MHz taken below their poles. The figure checks that the blocks, characterised apart, compose to the whole front end and that the model's signal path carries them. The power-up times agree within 1.3 us. The largest difference, at ff_hot and code 0, is in the first microsecond, where the model's return integrator already rises during the supply ramp and the transistors' does not.
+
+A link-level testbench instantiates ``rx_frontend`` from ``model/rx_frontend.sv`` with the parameters of one corner, taken from ``params.svh`` in a run folder of the model testbench (its macro ``RX_PARAMETERS`` lists them all), and drives iin with the photocurrent in amperes and ibias with 20 uA. The model has no noise and no mismatch, and its signal path has one pole a block, so eye shapes and jitter still come from the transistors.
 
 ``make ramp`` runs a record too long for CI through the model with the parameters of ``make model`` at tt, code 3: power-up in the dark, then the light rises from 0 to 36 uA over 1 ms. The output stays within 2.0 mV of zero from the end of the dark period to the end of the ramp, its largest excursion being at the start in the dark. Integrator 1 moves from 0.67 V to 1.16 V and integrator 2 from 0.99 V to 1.23 V, inside its window of 0.63 V to 1.71 V, because the offset loop absorbs the error that the return loop's finite gain leaves at the TIA outputs. The model is not checked against the transistors in the dark.
 

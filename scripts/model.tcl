@@ -327,6 +327,15 @@ proc model::settling {wave window} {
     return [list $last [expr {!$outside}]]
 }
 
+# a record that stops short of its end, as a killed run leaves it, must not be read as settled
+proc model::whole {wave end} {
+    set last [lindex $wave end 0]
+    if {$last < $end * (1 - 1e-3)} {
+        error "the record ends at [format %.4g $last] s, before [format %.4g $end] s"
+    }
+    return $wave
+}
+
 # amplitude at one frequency over the whole periods at the start of an evenly spaced record
 proc model::amplitude {wave frequency} {
     set first [lindex $wave 0 0]
@@ -597,12 +606,13 @@ proc model::main {arguments} {
 
     # transistors from power-up
     simulate powerup.sp $values $flat
-    set transistor [settling [curve powerup.dat 2] $window]
+    set transistor [settling [whole [curve powerup.dat 2] $stop] $window]
 
     # model
     icarus $dir rx_frontend_tb.sv
-    set model [settling [curve model_powerup.dat 2] $window]
-    set zt_model [expr {20 * log10([amplitude [curve model_sine.dat] $frequency] / $sine)}]
+    set model [settling [whole [curve model_powerup.dat 2] $stop] $window]
+    set record [whole [curve model_sine.dat] [expr {$stop + 2e-6}]]
+    set zt_model [expr {20 * log10([amplitude $record $frequency] / $sine)}]
 
     foreach {who result} [list "model's" $model "transistors'" $transistor] {
         if {![lindex $result 1]} {

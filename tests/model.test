@@ -189,6 +189,14 @@ test model-settling-3 {a record that never leaves settles at zero} -body {
     model::settling {{0 0} {1e-6 0.01}} 0.02
 } -result {0.0 1}
 
+test model-whole-1 {a record cut short fails} -body {
+    model::whole {{0 0} {1e-6 0} {2e-6 0.01}} 40e-6
+} -returnCodes error -result {the record ends at 2e-06 s, before 4e-05 s}
+
+test model-whole-2 {a record that reaches its end passes through} -body {
+    model::whole {{0 0} {20e-6 0} {40e-6 0.01}} 40e-6
+} -result {{0 0} {20e-6 0} {40e-6 0.01}}
+
 # amplitude
 
 test model-amplitude-1 {amplitude of a shifted sine over whole periods} -body {
