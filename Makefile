@@ -47,7 +47,8 @@ model: tools all
 
 # slow light ramp from dark to 36 uA through the model, too long for ci
 ramp: model
-	$(TCLSH) scripts/ramp.tcl -dir $(MODEL_RUN) -out build/ramp_tt.png | tee build/ramp.log
+	$(TCLSH) scripts/ramp.tcl -dir $(MODEL_RUN) | tee build/ramp.log
+	grep -q '^ramp_worst_mv = ' build/ramp.log
 
 # operating point at every corner, into doc/operating_point.rst
 op: tools all
