@@ -189,7 +189,7 @@ ff_hot, 0         59.39                0.0016              7.8                  
 ff_hot, 3         79.49                0.0012              13.5                   14.1
 ================  ===================  ==================  =====================  ==================
 
-The table is from ``signoff sim signoff/habrix.toml model`` (extracted core, all five corners). The transimpedance agrees closely because the model's gains are the blocks' own gains at 10 MHz taken below their poles. The figure checks that the blocks, characterised apart, compose to the whole front end and that the model's signal path carries them. The power-up times agree within 1.3 us. The largest difference, at ff_hot and code 0, is in the first microsecond, where the model's return integrator already rises during the supply ramp and the transistors' does not.
+The table is from ``signoff sim signoff/habrix.toml model`` (extracted core, all five corners). The transimpedance agrees closely because the model's gains are the blocks' own gains at 10 MHz taken below their poles. The figure checks that the blocks, characterised apart, compose to the whole front end and that the model's signal path carries them. The power-up times agree within 1.3 us. The largest difference is at ff_hot and code 0. There the transistors' output starts to fall from about -35 mV near 3 us, and the model's stays near that level until about 6 us. The cause of that delay has not been traced. In every run the model's return integrator already rises during the supply ramp, where the transistors' stays at 0 V until the supply is up (power-up picture above).
 
 A link-level testbench instantiates ``rx_frontend`` from ``model/rx_frontend.sv`` with the parameters of one corner, taken from ``params.svh`` in a run folder of the model testbench (its macro ``RX_PARAMETERS`` lists them all), and drives iin with the photocurrent in amperes and ibias with 20 uA. The model has no noise and no mismatch, and its signal path has one pole a block, so eye shapes and jitter still come from the transistors.
 

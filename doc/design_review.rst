@@ -84,7 +84,7 @@ The plan was reviewed before design work against the requirements alone, by work
      - The CPU estimate left out the loops and model testbenches and the fault reruns.
      - Every run counted, faults aimed at short rows.
      - CI time
-     - ``make test`` with both sign-off runs on the extracted core, the model testbench and all three faults took 1090 s on 8 cores in CI on a clean clone (18 min 10 s for the whole .ci/run).
+     - ``make test`` with both sign-off runs on the extracted core, the model testbench and all three faults took 1090 s and 1309 s on 8 cores in two CI runs on clean clones (18 min 10 s and 21 min 49 s for the whole .ci/run).
    * - D13
      - minor
      - res_high_po rises with temperature, so the lowest transimpedance was expected at ff_cold, and the VGA noise share was underestimated.
@@ -159,7 +159,7 @@ The plan was reviewed before design work against the requirements alone, by work
      - Model less transistors at most 0.0024 dB at 10 MHz. Power-up within 1.3 us (ff_hot, code 0).
    * - M3
      - moderate
-     - A slip in OTA 2's tail (a tenth of its width) cuts its current to a twelfth. The transistors then slew C2 at about 24 mV/us, and the model must show the same through its parameters, not through a typed-in value.
+     - A slip in OTA 2's tail (a tenth of its width) cuts its current to a twelfth. The transistors then slew C2 at about 24 mV/us (startup testbench at tt on the patched tree, extracted), and the model must show the same through its parameters, not through a typed-in value.
      - The OTA current limits come from an operating-point sweep of the held OTA, so the fault reaches the model's slew rate. The slip is a planted fault aimed at the model_settling row.
      - fault narrow_offset_tail
      - With the fault, the model takes 30.5 to 31.9 us at the fast corners and is still outside 20 mV at the end of its 40 us record at tt and the slow corners, at both codes. The transistors, run in the same testbench, take 29.0 to 31.2 us and end outside at the same six runs (``signoff run signoff/habrix.toml --only faults``). The fault is caught in every CI run.

@@ -92,7 +92,7 @@ There is no logic in Habrix. The gain pins drive the VGA switches through one in
 | gnuplot | pictures |
 | GNU make, patch | build, and the planted faults that signoff applies |
 
-CI (`.ci/run`) installs the distribution packages, checks that every tool is present, runs `make test` and prints `signoff/pending`. On a clean clone with an empty HOME, `make test` took 1090 s on 8 cores (the whole .ci/run 18 min 10 s). In signoff/habrix.toml the specification rows took 691 s on the extracted core, with the model testbench, and the two circuit faults 354 s. Both configurations ended SIGNOFF PASS. The table above is that run's.
+CI (`.ci/run`) installs the distribution packages, checks that every tool is present, runs `make test` and prints `signoff/pending`. On clean clones with an empty HOME, `make test` took 1090 s and 1309 s on 8 cores in two runs (the whole .ci/run 18 min 10 s and 21 min 49 s). In signoff/habrix.toml the specification rows took 691 s and 794 s on the extracted core, with the model testbench, and the two circuit faults 354 s and 476 s. Both configurations ended SIGNOFF PASS. The table above is that run's.
 
 ## Release record
 
