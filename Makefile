@@ -12,7 +12,7 @@ NOISE_RUN := build/signoff/habrix.sim.noise/spec/noise/tt
 LOOPS_RUN := build/signoff/habrix.sim.loops/spec/loops/tt_gain_3.0
 MODEL_RUN := build/signoff/habrix.sim.model/spec/model/tt_gain_3
 
-.PHONY: all layout eye model ramp op crossed plots results test release tools clean
+.PHONY: all layout eye model ramp op noise crossed plots results test release tools clean
 
 all: build/prbs7.sp build/prbs7_long.sp layout
 
@@ -53,6 +53,12 @@ ramp: model
 # operating point at every corner, into doc/operating_point.rst
 op: tools all
 	$(TCLSH) scripts/op.tcl
+
+# output noise by device at every code, typical corner, the fingers of a drawn device together
+noise: tools all
+	$(SIGNOFF) sim signoff/habrix.toml noise --corner tt
+	$(TCLSH) scripts/noisebreak.tcl -dir $(NOISE_RUN) > build/noise_breakdown.txt
+	cat build/noise_breakdown.txt
 
 # crossed corners, once, into doc/crossed_corners.rst
 crossed: tools all

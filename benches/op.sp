@@ -20,8 +20,8 @@ let vd_mv = 1000*v(xcore.vd)
 let idd_ma = -1000*i(v.xfixture.vsupply)
 let i_tia_ua = 1e6*abs(@m.xcore.xtia.xmp.msky130_fd_pr__pfet_01v8_lvt[id])
 let i_dummy_ua = 1e6*abs(@m.xcore.xdummy.xmp.msky130_fd_pr__pfet_01v8_lvt[id])
-let i_vga1_ua = 1e6*(@m.xcore.xvga1.xmtp.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga1.xmtn.msky130_fd_pr__nfet_01v8[id])
-let i_vga2_ua = 1e6*(@m.xcore.xvga2.xmtp.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga2.xmtn.msky130_fd_pr__nfet_01v8[id])
+let i_vga1_ua = 1e6*(@m.xcore.xvga1.xmtp.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga1.xmtn.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga1.xmtpb.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga1.xmtnb.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga1.xmk.msky130_fd_pr__nfet_01v8[id])
+let i_vga2_ua = 1e6*(@m.xcore.xvga2.xmtp.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga2.xmtn.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga2.xmtpb.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga2.xmtnb.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga2.xmk.msky130_fd_pr__nfet_01v8[id])
 let i_buffer_ua = 1e6*(@m.xbuffer.xmtp.msky130_fd_pr__nfet_01v8[id] + @m.xbuffer.xmtn.msky130_fd_pr__nfet_01v8[id])
 let i_return_ua = 1e6*(abs(@m.xcore.xreturn.xmpb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xcore.xreturn.xmpt.msky130_fd_pr__pfet_01v8[id]))
 let i_offset_ua = 1e6*(@m.xcore.xoffset.xmt.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xoffset.xmr.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xoffset.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xoffset.xmt2.msky130_fd_pr__nfet_01v8[id])
@@ -116,5 +116,18 @@ let n = 1e3*(abs(@m.xcore.xoffset.xmt2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x
 let steering_tail_mv = min(vecmin(m), vecmin(n))
 print vga1_tail_mv vga1_pair_mv vga2_tail_mv vga2_pair_mv buffer_tail_mv buffer_follower_mv
 print return_tail_mv return_pair_mv offset_tail_mv offset_pair_mv steering_pair_mv steering_tail_mv
+destroy all
+
+* bleeder sinks, which conduct at code 0 alone, over one prbs7 period from that operating point
+alterparam code = 0
+reset
+save @m.xcore.xvga1.xmk.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xvga1.xmk.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xcore.xvga2.xmk.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xvga2.xmk.msky130_fd_pr__nfet_01v8[vdsat]
+tran 10p 320n
+let m = 1e3*(@m.xcore.xvga1.xmk.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xvga1.xmk.msky130_fd_pr__nfet_01v8[vdsat])
+let vga1_bleeder_mv = vecmin(m)
+let m = 1e3*(@m.xcore.xvga2.xmk.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xvga2.xmk.msky130_fd_pr__nfet_01v8[vdsat])
+let vga2_bleeder_mv = vecmin(m)
+print vga1_bleeder_mv vga2_bleeder_mv
 .endc
 .end

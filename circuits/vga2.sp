@@ -12,16 +12,43 @@ xrln vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=6.46
 xm1 outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=29 as=29 pd=58 ps=58
 xm2 outp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=29 as=29 pd=58 ps=58
 
-* split tails, 300 uA each
+* split tails, 125 uA each always and 175 uA more at g0 = 1
 * long channels for output resistance, because it shunts the degeneration
-xmtp sp nbias vss vss sky130_fd_pr__nfet_01v8 w=258 l=1 nf=24 ad=74.8 as=74.8 pd=78 ps=78
-xmtn sn nbias vss vss sky130_fd_pr__nfet_01v8 w=258 l=1 nf=24 ad=74.8 as=74.8 pd=78 ps=78
+* at g0 = 0 the tails set the output noise floor of code 0, so the pair runs on 125 uA there
+xmtp sp nbias vss vss sky130_fd_pr__nfet_01v8 w=107.5 l=1 nf=10 ad=31.2 as=31.2 pd=32.5 ps=32.5
+xmtn sn nbias vss vss sky130_fd_pr__nfet_01v8 w=107.5 l=1 nf=10 ad=31.2 as=31.2 pd=32.5 ps=32.5
+xmtpb sp tailg vss vss sky130_fd_pr__nfet_01v8 w=150.5 l=1 nf=14 ad=43.6 as=43.6 pd=45.5 ps=45.5
+xmtnb sn tailg vss vss sky130_fd_pr__nfet_01v8 w=150.5 l=1 nf=14 ad=43.6 as=43.6 pd=45.5 ps=45.5
+
+* tail gate, nbias at g0 = 1 and vss at g0 = 0
+xmtg nbias g0 tailg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmto tailg g0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bleeder
+* at g0 = 0 the other 175 uA of each load flows through 4 kohm into one common sink,
+* whose noise reaches both outputs alike
+* the 4 kohm shunt and the lower pair current give most of the 6.5 dB step
+xrbp outp bp vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xrbn outn bn vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+xmbp bp g0b bleed vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=11.6
+xmbn bn g0b bleed vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=11.6
+* the sink sits near 0.18 V at ss_cold, 86 mV clear of its vdsat
+xmk bleed nbias vss vss sky130_fd_pr__nfet_01v8 w=301 l=1 nf=28 ad=87.3 as=87.3 pd=91 ps=91
 
 * degeneration
-* 1.05 kohm between the sources at g0 = 1 and 3.1 kohm at g0 = 0
+* 1.05 kohm between the sources at g0 = 1 and 1.65 kohm at g0 = 0
 xrdp sp dp vss sky130_fd_pr__res_high_po w=1.41 l=1.07
 xrdn sn dn vss sky130_fd_pr__res_high_po w=1.41 l=1.07
-xrsw dp dn vss sky130_fd_pr__res_high_po w=0.69 l=3.26
-* the 20 um switch keeps its on-resistance (30 to 65 ohm over corners) within 6 % of the 1.05 kohm
+xrsw dp dn vss sky130_fd_pr__res_high_po w=1.41 l=1.4
 xmsw dp g0 dn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=12.3 ps=12.3
+
+* capacitive degeneration
+* about 50 fF across the sources at g0 = 1, switched out at g0 = 0 as in vga1
+xcs csp csn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xmcsp sp g0 csp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.6 ps=11.2
+xmcsn sn g0 csn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.6 ps=11.2
+
+* g0 inverter, minimum size since g0 is static
+xmin g0b g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmip g0b g0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends vga2

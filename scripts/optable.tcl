@@ -37,6 +37,8 @@ namespace eval optable {
         steering_pair_mv    "steering pair xms1, xms2"      50
         buffer_tail_mv      "buffer tails"                  50
         buffer_follower_mv  "buffer followers"              50
+        vga1_bleeder_mv     "vga1 bleeder sink, code 0"     50
+        vga2_bleeder_mv     "vga2 bleeder sink, code 0"     50
     }
     variable swing {
         vt_low_mv   "lowest vt (mV)"   %.0f
@@ -237,7 +239,8 @@ benches/op.sp at every sign-off corner with gain code 3. The rest point and
 the block currents are the operating point at 20 uA of photocurrent. The
 margins are read over one PRBS7 period (4 to 36 uA at 400 Mb/s, 50 ps edges)
 that starts from that point, and each is the lowest value the transient
-reaches.
+reaches. The bleeder sinks of the VGA stages conduct only at code 0, so their
+margins come from a second PRBS7 period at code 0.
 
 Rest point
 ----------
