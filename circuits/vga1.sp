@@ -1,4 +1,4 @@
-* vga stage 1, 13 dB step on g1
+* vga stage 1, 12 dB step on g1
 .subckt vga1 inp inn outp outn g1 nbias vdd vss
 
 * loads

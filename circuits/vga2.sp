@@ -1,4 +1,4 @@
-* vga stage 2, 6.5 dB step on g0
+* vga stage 2, 6.7 dB step on g0
 .subckt vga2 inp inn outp outn g0 nbias vdd vss
 
 * loads
@@ -27,7 +27,7 @@ xmto tailg g0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * bleeder
 * at g0 = 0 the other 175 uA of each load flows through 4 kohm into one common sink,
 * whose noise reaches both outputs alike
-* the 4 kohm shunt and the lower pair current give most of the 6.5 dB step
+* the 4 kohm shunt and the lower pair current give most of the step
 xrbp outp bp vss sky130_fd_pr__res_high_po w=1.41 l=16.2
 xrbn outn bn vss sky130_fd_pr__res_high_po w=1.41 l=16.2
 xmbp bp g0b bleed vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=11.6

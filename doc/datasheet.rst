@@ -1,7 +1,7 @@
 Habrix receiver front end
 =========================
 
-Habrix converts the current of a photodiode into a differential voltage for a short-reach optical link in SKY130. The path is DC coupled from the photodiode to the output pins. A shunt-feedback inverter TIA drives one side of a pseudo-differential pair, and a matched dummy TIA with 300 fF at its input drives the other. A two-stage source-degenerated VGA follows, with four gain codes about 6.9 dB apart, and a pair of NMOS source followers drives the outputs. Two gm-C integrators centre the output. The return loop senses the TIA outputs and sinks the average photocurrent at the TIA input through a degenerated NMOS. The offset loop senses the stage-2 outputs through a 1 MHz filter and steers up to 50 uA between the stage-1 loads. Its steering pair loses about half its transconductance whenever g0 doubles stage 2, so the offset loop's crossover moves by at most 1.34 times between codes at any corner instead of the 2.2 times of the stage-2 step.
+Habrix converts the current of a photodiode into a differential voltage for a short-reach optical link in SKY130. The path is DC coupled from the photodiode to the output pins. A shunt-feedback inverter TIA drives one side of a pseudo-differential pair, and a matched dummy TIA with 300 fF at its input drives the other. A two-stage source-degenerated VGA follows, with four gain codes about 6.3 dB apart, and a pair of NMOS source followers drives the outputs. Two gm-C integrators centre the output. The return loop senses the TIA outputs and sinks the average photocurrent at the TIA input through a degenerated NMOS. The offset loop senses the stage-2 outputs through a 1 MHz filter and steers up to 50 uA between the stage-1 loads. Its steering pair loses about half its transconductance whenever g0 doubles stage 2, so the stage-2 step does not move the offset loop's crossover. The stage-1 output impedance, where the correction is injected, is 1.5 times lower at g1 = 0, so the crossover moves by at most 1.64 times between codes at any corner.
 
 The core (rx_core) is drawn, and the buffer stays a schematic. A real-number SystemVerilog model of the whole front end (``model/rx_frontend.sv``) takes its parameters from block simulations of the extracted core at the same corner, for link-level runs that the transistors are too slow for.
 
@@ -49,18 +49,18 @@ Gain pins                   CMOS levels, static
 Gain codes
 ----------
 
-The code g1 g0 is binary. Stage 1 steps by 13 dB on g1 and stage 2 by 6.5 dB on g0, so no decoder is needed.
+The code g1 g0 is binary. Stage 1 steps by 12.2 dB on g1 and stage 2 by 6.7 dB on g0 at tt, so no decoder is needed. The span is held near 19 dB rather than the 19.5 dB of the plan, because every dB taken from code 0 raises its input-referred noise.
 
 ====  ==  ==  ========================================  =====================  ========================================
 Code  g1  g0  Transimpedance at 10 MHz, tt (dBohm)      Bandwidth, tt (MHz)    Input-referred noise, tt (nA)
 ====  ==  ==  ========================================  =====================  ========================================
-0     0   0   61.5                                      575                    441
-1     0   1   68.4                                      385                    298
-2     1   0   75.5                                      435                    101
-3     1   1   82.3                                      321                    76
+0     0   0   63.4                                      474                    178
+1     0   1   70.1                                      410                    158
+2     1   0   75.6                                      425                    80
+3     1   1   82.4                                      365                    76
 ====  ==  ==  ========================================  =====================  ========================================
 
-The noise is the output noise from 1 kHz to 250 MHz (``.noise``) over the transimpedance at 10 MHz. At codes 0 and 1 it is set by the split tails of vga1, whose noise leaves the pair almost whole when the degeneration is 8.5 kohm. The receiver's sensitivity is set at code 3.
+The noise is the output noise from 1 kHz to 250 MHz (``.noise``) over the transimpedance at 10 MHz, and the specification's 200 nA holds at every code. Each stage runs its pair on part of its tail current at its low setting (100 uA in vga1, 125 uA in vga2, against 300 uA), and a bleeder carries the rest of the load current into a common sink, because a split tail's noise leaves a heavily degenerated pair almost whole. The supply current is the same at every code. ``make noise`` lists the largest contributions by device at every code. The receiver's sensitivity is set at code 3.
 
 .. image:: transimpedance_tt.png
 
@@ -72,26 +72,27 @@ Each worst figure is the one nearest its limit over the five sign-off corners (t
 ===================================================  ==============  =====================  =============  =========
 Characteristic                                       tt              Worst                  Limit          Source
 ===================================================  ==============  =====================  =============  =========
-Transimpedance, code 3, 10 MHz                       82.3 dBohm      79.5 dBohm, ff_hot     78 dBohm min   extracted
--3 dB bandwidth, code 3                              321 MHz         283 MHz, ss_hot        250 MHz min    extracted
-Low-frequency corner, any code                       89 kHz          107 kHz, ff_cold       150 kHz max    extracted
-Gain span, code 3 over code 0                        20.8 dB         19.9 dB, ss_cold       18 dB min      extracted
-Gain steps                                           6.9 to 7.1 dB   6.0 to 7.3 dB          4.5 to 7.5 dB  extracted
-Input-referred noise, 1 kHz to 250 MHz, code 3       75.7 nA         tt only                200 nA max     extracted
+Transimpedance, code 3, 10 MHz                       82.4 dBohm      79.5 dBohm, ff_hot     78 dBohm min   extracted
+-3 dB bandwidth, code 3                              365 MHz         335 MHz, ss_hot        250 MHz min    extracted
+Low-frequency corner, any code                       85 kHz          102 kHz, ff_cold       150 kHz max    extracted
+Gain span, code 3 over code 0                        19.0 dB         18.6 dB, ff_hot        18 dB min      extracted
+Gain steps                                           5.5 to 6.7 dB   5.3 to 6.9 dB          4.5 to 7.5 dB  extracted
+Input-referred noise, 1 kHz to 250 MHz, code 3       76.2 nA         tt only                200 nA max     extracted
+Input-referred noise, codes 0 to 2, highest          178 nA, code 0  tt only                200 nA max     extracted
 Supply current at 1.8 V, with the bias reference     3.44 mA         tt only                10 mA max      extracted
 Return-loop phase margin, any code                   102.6 deg       101.6 deg, ff_cold     60 deg min     extracted
-Offset-loop phase margin, any code                   87.1 deg        86.2 deg, ss_cold      60 deg min     extracted
-TIA peaking, any code                                0 dB            0.34 dB, ss_cold       1 dB max       extracted
-PRBS7 eye opening over the mean level difference     0.986           0.983, ss_cold         0.6 min        extracted
-PRBS7 eye opening at code 0                          0.981           0.952, ss_cold         0.6 min        extracted
-Output offset, 30 mismatch samples                   8.8 mV          8.9 mV, ss_hot         20 mV max      extracted
-Output offset under PRBS7, 3 samples                 1.7 mV          3.0 mV, ss_cold        20 mV max      extracted
-Output 30 to 35 us after power-up                    0.13 mV         1.2 mV, ss_hot         20 mV max      extracted
-Model transimpedance less the transistors', 10 MHz   0.0018 dB       0.0024 dB, ss_cold     0.5 dB max     model
-Model power-up until within 20 mV, codes 0 and 3     16.5 us         19.6 us, ss_hot        30 us max      model
+Offset-loop phase margin, any code                   87.7 deg        86.8 deg, ss_cold      60 deg min     extracted
+TIA peaking, any code                                0.01 dB         0.39 dB, ss_cold       1 dB max       extracted
+PRBS7 eye opening over the mean level difference     0.986           0.964, ss_cold         0.6 min        extracted
+PRBS7 eye opening at code 0                          0.986           0.968, ss_cold         0.6 min        extracted
+Output offset, 30 mismatch samples                   6.0 mV          6.1 mV, ss_cold        20 mV max      extracted
+Output offset under PRBS7, 3 samples                 8.5 mV          11.0 mV, ss_cold       20 mV max      extracted
+Output 30 to 35 us after power-up                    0.17 mV         1.4 mV, ss_hot         20 mV max      extracted
+Model transimpedance less the transistors', 10 MHz   0.0008 dB       0.0078 dB, ss_hot      0.5 dB max     model
+Model power-up until within 20 mV, codes 0 and 3     16.6 us         20.3 us, ss_cold       30 us max      model
 ===================================================  ==============  =====================  =============  =========
 
-The transistors' own power-up time, printed by the model testbench beside the model's, is 16.5 us at tt and 19.8 us at ss_hot, code 3. Input-referred noise at codes 0 to 2 is a stretch goal of 200 nA. Codes 0 and 1 miss it (441 nA and 298 nA), see the gain-code table.
+The transistors' own power-up time, printed by the model testbench beside the model's, is 17.1 us at tt and 20.4 us at ss_hot, code 3. Under PRBS7 the mean output moves by 1.5 to 5.5 mV in the negative direction from the offset of the same mismatch sample without data, least at ff_hot and most at ss_cold. The 11.0 mV of sample 3 at ss_cold is 6.1 mV without data. The data_offset testbench prints this shift (shift_mv), -4.4 to -5.5 mV over the three samples at ss_cold, against -3.8 to -4.1 mV before the VGA stages had switched tails.
 
 Curves
 ------
@@ -100,17 +101,17 @@ Transimpedance at the four codes (``signoff sim signoff/habrix.toml ac --corner 
 
 .. image:: transimpedance_tt.png
 
-The PRBS7 eye at 400 Mb/s, 4 to 36 uA with 50 ps edges, code 3, folded over two unit intervals, at tt and at ss_cold, the worst corner of the eye row (``make eye`` and ``signoff sim signoff/habrix.toml eye --corner ss_cold``, extracted). The eye is 409 mV high at tt and 518 mV at ss_cold, where the transimpedance is highest. Both pictures also show the first two unit intervals, as the output leaves its rest point.
+The PRBS7 eye at 400 Mb/s, 4 to 36 uA with 50 ps edges, code 3, folded over two unit intervals, at tt and at ss_cold, the worst corner of the eye row (``make eye`` and ``signoff sim signoff/habrix.toml eye --corner ss_cold``, extracted). The eye is 410 mV high at tt and 519 mV at ss_cold, where the transimpedance is highest. Both pictures also show the first two unit intervals, as the output leaves its rest point.
 
 .. image:: eye_tt.png
 
 .. image:: eye_ss_cold.png
 
-Input-referred current noise density at code 3 (``signoff sim signoff/habrix.toml noise --corner tt``, extracted), the output noise over the transimpedance at each frequency. It is 5.2 pA/rtHz at 10 MHz and 5.1 to 5.7 pA/rtHz from 3 MHz to 300 MHz. It rises below the loops' low-frequency corner, where the loops remove the signal as well as the noise, and above the bandwidth.
+Input-referred current noise density at code 3 (``signoff sim signoff/habrix.toml noise --corner tt``, extracted), the output noise over the transimpedance at each frequency. It is 5.2 pA/rtHz at 10 MHz and 5.1 to 5.6 pA/rtHz from 3 MHz to 300 MHz. It rises below the loops' low-frequency corner, where the loops remove the signal as well as the noise, and above the bandwidth.
 
 .. image:: noise_tt.png
 
-Loop gain of both loops at code 3 (``signoff sim signoff/habrix.toml loops --corner tt --at gain=3``, extracted). The return loop crosses unity at 48.0 kHz with 102.6 deg of phase margin and the offset loop at 61.7 kHz with 87.7 deg. Neither integrator is ideal. The OTA output conductance limits the loop gain at 1 Hz to 13.2 dB for the return loop and 29.3 dB for the offset loop, and the offset loop absorbs what the return loop leaves.
+Loop gain of both loops at code 3 (``signoff sim signoff/habrix.toml loops --corner tt --at gain=3``, extracted). The return loop crosses unity at 48.0 kHz with 102.6 deg of phase margin and the offset loop at 61.8 kHz with 87.7 deg. Neither integrator is ideal. The OTA output conductance limits the loop gain at 1 Hz to 13.2 dB for the return loop and 29.3 dB for the offset loop, and the offset loop absorbs what the return loop leaves.
 
 .. image:: loops_tt.png
 
@@ -125,14 +126,14 @@ Current (schematic, ``make op``)   tt     ss_cold  ss_hot  ff_cold  ff_hot
 =================================  =====  =======  ======  =======  ======
 each TIA (uA)                      917    382      519     1505     1529
 vga1 tails (uA)                    603    623      571     622      564
-vga2 tails (uA)                    613    633      575     638      575
+vga2 tails (uA)                    613    633      575     639      576
 buffer tails (uA)                  309    320      290     321      290
 return loop (uA)                   4.4    4.4      4.2     4.7      4.4
 offset loop (uA)                   58.9   56.0     55.9    61.7     59.5
 supply, with the reference (mA)    3.44   2.42     2.56    4.68     4.57
 =================================  =====  =======  ======  =======  ======
 
-The buffer output common mode rests at 0.36 V (ss_cold) to 1.01 V (ff_hot). Under PRBS7 at code 3 each output moves between 0.22 V (ss_cold) and 1.09 V (ff_hot). The next stage must accept that range.
+The buffer output common mode rests at 0.36 V (ss_cold) to 1.01 V (ff_hot). Under PRBS7 at code 3 each output moves between 0.20 V (ss_cold) and 1.09 V (ff_hot). The next stage must accept that range.
 
 Blocks
 ------
@@ -141,8 +142,10 @@ Blocks
 Block           Contents                                                                                            Current, tt
 ==============  ==================================================================================================  =================
 tia, dummy tia  lvt inverter (6.6 um NMOS at 0.18 um, 64 um PMOS), 4.6 kohm rf with 12 fF across                    0.92 mA each
-vga1            lvt pair, split 300 uA tails, 1.7 kohm loads, 1.1 or 8.5 kohm degeneration                          0.6 mA
-vga2            lvt pair, split 300 uA tails, 1.8 kohm loads, 1.05 or 3.1 kohm degeneration                         0.6 mA
+vga1            lvt pair, split 300 uA tails (100 uA at g1 = 0), 1.7 kohm loads, 3.3 kohm bleeders at g1 = 0,       0.6 mA
+                1.1 or 3.5 kohm degeneration, 72 fF source capacitor at g1 = 1
+vga2            lvt pair, split 300 uA tails (125 uA at g0 = 0), 1.8 kohm loads, 4 kohm bleeders at g0 = 0,         0.6 mA
+                1.05 or 1.65 kohm degeneration, 72 fF source capacitor at g0 = 1
 buffer          lvt source followers 120 um wide with 150 uA tails, 200 fF load per side                            0.3 mA
 return_loop     PMOS-input 5T OTA with 45 kohm sources, C1 of 7 pF, sink with 10 kohm                               2 uA and the sink
 offset_loop     1 MHz input filter, NMOS-input 5T OTA, C2 of 16 pF to vdd, filtered reference diode, steering pair  59 uA
@@ -151,7 +154,7 @@ bias            20 uA diode, 50 kohm and 2 pF filter to nbias                   
 
 The two loops cannot fight. The return loop forces the TIA outputs together, and the offset loop acts after that point. Both integrators start discharged: C1 at 0 V and C2 at vdd, so that integrator 2 powers up near its reference. Both loops break at a 10 kohm resistor between the integrator and the gate that it drives. The loops testbench injects its test currents across these resistors (Tian's method, "Striving for Small-Signal Stability", IEEE Circuits and Devices Magazine, 2001), because a testbench cannot insert a series source into the cell.
 
-Every tail, pair, follower and integrator window keeps its margin over a PRBS7 period at every corner (``operating_point.rst``). The crossings beyond the sign-off corners are in ``crossed_corners.rst``.
+Every tail, pair, follower and integrator window keeps its margin over a PRBS7 period at every corner, and so does each bleeder sink at code 0, where it conducts (``operating_point.rst``). The crossings beyond the sign-off corners are in ``crossed_corners.rst``.
 
 Model
 -----
@@ -177,19 +180,19 @@ Both integrators start where the transistors do at power-up (C1 at 0 V, C2 at vd
 Corner, code      Transistors, 10 MHz  Model less the      Power-up, transistors  Power-up, model
                   (dBohm)              transistors (dB)    (us)                   (us)
 ================  ===================  ==================  =====================  ==================
-tt, 0             61.49                0.0018              12.1                   12.4
-tt, 3             82.33                0.0009              16.5                   16.5
-ss_cold, 0        64.39                0.0024              15.8                   15.4
-ss_cold, 3        84.28                0.0007              19.3                   19.0
-ss_hot, 0         63.26                0.0013              14.2                   14.8
-ss_hot, 3         83.66                0.0005              19.8                   19.6
-ff_cold, 0        59.67                0.0019              9.8                    10.2
-ff_cold, 3        80.32                0.0011              13.8                   14.0
-ff_hot, 0         59.39                0.0016              7.8                    9.1
-ff_hot, 3         79.49                0.0012              13.5                   14.1
+tt, 0             63.39                -0.0008             15.1                   16.6
+tt, 3             82.36                0.0008              17.1                   16.5
+ss_cold, 0        65.04                -0.0028             19.5                   20.3
+ss_cold, 3        84.30                0.0008              19.9                   19.0
+ss_hot, 0         64.47                -0.0078             17.6                   19.7
+ss_hot, 3         83.69                0.0005              20.4                   19.6
+ff_cold, 0        61.67                0.0002              12.2                   13.5
+ff_cold, 3        80.35                0.0010              14.3                   14.0
+ff_hot, 0         60.97                -0.0005             0 (never out)          11.5
+ff_hot, 3         79.54                0.0012              14.0                   14.1
 ================  ===================  ==================  =====================  ==================
 
-The table is from ``signoff sim signoff/habrix.toml model`` (extracted core, all five corners). The transimpedance agrees closely because the model's gains are the blocks' own gains at 10 MHz taken below their poles. The figure checks that the blocks, characterised apart, compose to the whole front end and that the model's signal path carries them. The power-up times agree within 1.3 us. The largest difference is at ff_hot and code 0. There the transistors' output starts to fall from about -35 mV near 3 us, and the model's stays near that level until about 6 us. The cause of that delay has not been traced. In every run the model's return integrator already rises during the supply ramp, where the transistors' stays at 0 V until the supply is up (power-up picture above).
+The table is from the model testbench in the last whole run of ``signoff run signoff/habrix.toml`` (extracted core, all five corners). The transimpedance agrees closely because the model's gains are the blocks' own gains at 10 MHz taken below their poles. The figure checks that the blocks, characterised apart, compose to the whole front end and that the model's signal path carries them. The power-up times agree within 2.1 us (ss_hot, code 0) wherever the transistors leave the 20 mV band. At ff_hot and code 0 the transistors' output reaches only -18.4 mV near 8 us and so never leaves it, while the model's reaches -26.5 mV and returns at 11.5 us. In every run the model's return integrator already rises during the supply ramp, where the transistors' stays at 0 V until the supply is up (power-up picture above).
 
 A link-level testbench instantiates ``rx_frontend`` from ``model/rx_frontend.sv`` with the parameters of one corner, taken from ``params.svh`` in a run folder of the model testbench (its macro ``RX_PARAMETERS`` lists them all), and drives iin with the photocurrent in amperes and ibias with 20 uA. The model has no noise and no mismatch, and its signal path has one pole a block, so eye shapes and jitter still come from the transistors.
 
@@ -198,7 +201,7 @@ A link-level testbench instantiates ``rx_frontend`` from ``model/rx_frontend.sv`
 Layout
 ------
 
-The core is 578 um by 120 um (69,500 um2). ``make layout`` draws it with Magic from the kit's device generators (``layout/rx_core.tcl``), and it is clean in the kit's KLayout DRC deck and Magic's full rules, and matches circuits/rx_core.sp in LVS (``signoff run signoff/rx_core.toml``). The blocks stand in one row on shared supply rails, in signal order: bias, return loop, the TIA pair, vga1, vga2, the steering cell of the offset loop, and the offset integrator with C2. The TIA and dummy inverters, both VGA input pairs and both OTA input pairs are common-centroid, and the split tails, loads, degeneration resistors, the sink and its mirror copy are mirrored groups. The steering pair sits beside vga2, so the stage outputs run on short, thin tracks just above the VGAs and only slow nets cross to the integrator. The picture is drawn from the built GDS by ``scripts/layoutplot.py``.
+The core is 607 um by 120 um (73,000 um2). ``make layout`` draws it with Magic from the kit's device generators (``layout/rx_core.tcl``), and it is clean in the kit's KLayout DRC deck and Magic's full rules, and matches circuits/rx_core.sp in LVS (``signoff run signoff/rx_core.toml``). The blocks stand in one row on shared supply rails, in signal order: bias, return loop, the TIA pair, vga1, vga2, the steering cell of the offset loop, and the offset integrator with C2. The TIA and dummy inverters, both VGA input pairs and both OTA input pairs are common-centroid, and the split tails, loads, degeneration resistors, the sink and its mirror copy are mirrored groups. In each VGA cell the bleeder sink, the always-on tail and the switched tail of each side share two rows of 10.75 um fingers, mirrored about the cell's middle, and the source capacitor sits on that middle between the degeneration resistors, with its plates leaving on either side. The steering pair sits beside vga2, so the stage outputs run on short, thin tracks just above the VGAs and only slow nets cross to the integrator. The picture is drawn from the built GDS by ``scripts/layoutplot.py``.
 
 .. image:: layout.png
 
@@ -216,7 +219,7 @@ offset       2 us transient per mismatch sample; output offset, and a failure on
 loops        loop gain of each loop at the given code, TIA peaking; phase margins and crossovers
 startup      1 us supply ramp with 20 uA, 35 us transient; largest output from 30 to 35 us, settling time
 data_offset  10 us of PRBS7 per mismatch sample; mean output over the last two periods
-op           operating point and one PRBS7 period at code 3 (schematic); block currents, saturation margins, output range
+op           operating point, one PRBS7 period at code 3 and one at code 0 (schematic); currents, margins, output range
 model        block runs at the corner, transistor power-up, the model in Icarus, at codes 0 and 3; model less transistor
              transimpedance at 10 MHz, power-up time of the model and of the transistors
 ===========  ===============================================================================================================

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the requirements alone, by working concrete cases through it at the worst corner. A second reading of the plan and the specification added one case (S1), and a review of the first transistor circuit, run bench by bench on its schematic, added R1 to R8. Every fault below is built into the circuit, and each is covered by a testbench row or a recorded run. Unless stated otherwise, the results are from the extracted rx_core with the buffer schematic, in the run of ``signoff run signoff/habrix.toml`` whose table is in the README, and the margins are from ``make op`` on the schematic (``doc/operating_point.rst``).
+The plan was reviewed before design work against the requirements alone, by working concrete cases through it at the worst corner. A second reading of the plan and the specification added one case (S1), a review of the first transistor circuit, run bench by bench on its schematic, added R1 to R8, and a review of the drawn core and the model added C1 to C6. C3 and C5 are built. C1, C2, C4 and C6 are not built yet and stand in ``signoff/pending``. Every fault below is built into the circuit, and each is covered by a testbench row or a recorded run. Unless stated otherwise, the results are from the extracted rx_core with the buffer schematic, in the run of ``signoff run signoff/habrix.toml`` whose table is in the README, and the margins are from ``make op`` on the schematic (``doc/operating_point.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -24,19 +24,19 @@ The plan was reviewed before design work against the requirements alone, by work
      - A plain 5T OTA 1 rests about 1 V from its diode node and needs about 20 mV at its input, which eats the offset loop's range.
      - The OTA 1 mirror is one finger of the sink over 20 times its resistor, so it rests balanced at the sink gate voltage.
      - offset row, 30 samples at five corners
-     - Worst sample 8.9 mV (ss_hot). No sample ran the offset loop out of range.
+     - Worst sample 6.1 mV (ss_cold). No sample ran the offset loop out of range.
    * - D3
      - serious
      - A steering reference taken from OTA 2's diode node carries signal and gives a proportional path that cuts the mid-band transimpedance and adds a tail to the eye.
      - A separate diode-connected PMOS carries its own copy of the OTA branch current.
      - ac prints the transimpedance at 1, 10 and 100 MHz, eye rows
-     - At tt, code 3: 82.7, 82.3 and 82.0 dBohm. Eye opening ratio at least 0.98.
+     - At tt, code 3: 82.7, 82.4 and 82.1 dBohm. Eye opening ratio at least 0.96.
    * - D4
      - serious
      - An NMOS gain-tracking switch driven from g0 opens the wrong way, and the offset loop's crossover moves by 4 times with the code.
      - A static inverter on g0 inside offset_loop drives the switch, which opens when stage 2 doubles.
      - low_corner rows, crossovers printed by the loops testbench
-     - Low-frequency corner at most 107 kHz (ff_cold, code 1). Offset-loop crossover 42 to 81 kHz over codes and corners, and at most 1.34 times apart between codes at one corner (ff_hot).
+     - Low-frequency corner at most 102 kHz (ff_cold, code 3). Offset-loop crossover 30 to 73 kHz over codes and corners, and at most 1.64 times apart between codes at one corner (ff_hot). The switch tracks g0. The rest of the spread comes from the vga1 bleeder (C5), which lowers the stage-1 impedance at g1 = 0 by 1.5 times and is not tracked.
    * - D5
      - serious
      - At the fast corners integrator 2 has only about 50 mV below its reference, and the pre-loop offset needs more range than planned.
@@ -48,25 +48,25 @@ The plan was reviewed before design work against the requirements alone, by work
      - Integrator 1 sees only 80 mV before the sink conducts, and integrator 2 starts far from its reference, so power-up takes 20 to 36 us.
      - Degenerated sink, C2 tied to vdd, gm/Itail at most 6 per volt, and both OTAs sized for settling, not for crossover alone.
      - startup row at five corners, model_settling rows
-     - Within 20 mV after 13.5 to 19.8 us (ff_hot to ss_hot), and at most 1.2 mV from 30 to 35 us (ss_hot). The model, with the sink's square law, the OTA current limits and the integrator windows, settles in 9.1 to 19.6 us at codes 0 and 3 over the five corners, within 1.3 us of the transistors.
+     - Within 20 mV after 14.0 to 20.4 us (ff_hot to ss_hot), and at most 1.4 mV from 30 to 35 us (ss_hot). The model, with the sink's square law, the OTA current limits and the integrator windows, settles in 11.5 to 20.3 us at codes 0 and 3 over the five corners.
    * - D7
      - serious
      - An 18.0 dB code table falls to 17.5 dB at 85 C.
      - Stage 1 steps 13 dB and stage 2 6.5 dB, a 19.5 dB span.
      - gain_span and gain_step rows at five corners
-     - Span at least 19.9 dB (ss_cold). Steps 6.0 to 7.3 dB.
+     - Span at least 18.6 dB (ff_hot). Steps 5.3 to 6.9 dB. The span was later narrowed to 19.0 dB at tt (stage 1 12.2 dB, stage 2 6.7 dB) to lift code 0 for its noise (C5).
    * - D8
      - moderate
      - A TIA peaking budget equal to the 1 dB limit on the schematic leaves nothing for extraction.
      - At most 0.5 dB on the schematic. A 12 fF capacitor across rf was added, because the slow corners peaked by 2 dB.
      - tia_peaking row, every code and corner
-     - At most 0.34 dB (ss_cold) on the extracted core, 0 dB at ff_cold.
+     - At most 0.39 dB (ss_cold) on the extracted core, 0 dB at ff_cold.
    * - D9
      - moderate
      - A one lowers vt by about 70 mV, and the vga1 tail on the signal side goes into triode at ss_cold.
      - At least 50 mV above vdsat with vt at the bottom of its swing. The TIA PMOS was widened to lift the trip point.
      - ``make op``, eye rows
-     - 60 mV at ss_cold at the lowest vt of a PRBS7 period (R7).
+     - 62 mV at ss_cold at the lowest vt of a PRBS7 period (R7).
    * - D10
      - moderate
      - An operating point that fails becomes a transient one and leaves the integrators anywhere.
@@ -90,13 +90,13 @@ The plan was reviewed before design work against the requirements alone, by work
      - res_high_po rises with temperature, so the lowest transimpedance was expected at ff_cold, and the VGA noise share was underestimated.
      - Budgets corrected.
      - transimpedance and noise rows
-     - Lowest transimpedance 79.5 dBohm, at ff_hot rather than ff_cold (80.3 dBohm), because the TIA open-loop gain falls when hot. Noise 75.7 nA at code 3.
+     - Lowest transimpedance 79.5 dBohm, at ff_hot rather than ff_cold (80.3 dBohm), because the TIA open-loop gain falls when hot. Noise 76.2 nA at code 3.
    * - S1
      - serious
      - Live data can switch OTA 2 fully, so it corrects offset only during edges and the held offset exceeds 20 mV on many dies.
      - Both OTA 2 inputs are low-passed at 1 MHz (80 kohm per side into 1 pF across), and OTA 2 keeps gm/Itail near 3.3 per volt.
      - offset_with_data row (three samples at tt, ss_cold and ff_hot), filtered OTA 2 input printed by the eye testbench
-     - Held offset under data at most 3.0 mV. Filtered OTA 2 input at most 35 mV, well inside its linear range of about 0.2 V.
+     - Held offset under data at most 11.0 mV (ss_cold, a sample whose offset without data is 6.1 mV). Filtered OTA 2 input at most 39 mV, well inside its linear range of about 0.2 V.
    * - R1
      - moderate
      - The ac testbench loops over the codes with ``meas``, and a failed measure kept the previous code's value, so a code whose corner was not found printed the code before it.
@@ -108,13 +108,13 @@ The plan was reviewed before design work against the requirements alone, by work
      - The bandwidth was read at the last fall through -3 dB, which skips a dip and recovery above 10 MHz.
      - The first fall above 10 MHz is read, and the low corner at the last rise below it.
      - bandwidth row
-     - 283 MHz at ss_hot.
+     - 335 MHz at ss_hot.
    * - R3
      - moderate
      - Code 0 peaked 2.3 dB at ss_cold, its eye was 0.92 there, and no row bounded it.
      - Project row eye_code0: the eye testbench at code 0 at every corner, at least 0.6.
      - eye_code0 row
-     - At least 0.95 (ss_cold). Code 0 peaks by at most 0.56 dB over its 10 MHz value.
+     - At least 0.968 (ss_cold). No code peaks above its 10 MHz value at any sign-off corner.
    * - R4
      - minor
      - The supply current moves from 2.4 mA to 5 mA over corners, mostly in the self-biased inverters, and no table gave it by block.
@@ -126,25 +126,25 @@ The plan was reviewed before design work against the requirements alone, by work
      - Under PRBS7 at ss_cold the buffer tails fell 60 mV below vdsat and the vga2 tails reached 3 mV.
      - The buffer followers are twice as wide at half the current, the stage loads are shorter, and the TIA PMOS is wider. Every tail, pair and follower keeps 50 mV over vdsat at the PRBS7 extremes.
      - op table over a PRBS7 period, eye rows
-     - At least 60 mV (vga1 tails, ss_cold). The buffer output rests at 0.36 V (ss_cold) to 1.01 V (ff_hot) and moves from 0.22 V to 1.09 V over the five corners.
+     - At least 62 mV (vga1 tails, ss_cold). The buffer output rests at 0.36 V (ss_cold) to 1.01 V (ff_hot) and moves from 0.20 V to 1.09 V over the five corners.
    * - R6
      - serious
      - The return OTA tail was in triode (104 mV of vds against 222 mV of vdsat at ss_cold), so the OTA's current and gm followed vt and vdd.
      - A wide tail (20 um at 2 um), a short and wide input pair (40 um at 0.5 um) and 45 kohm sources. Both OTA tails are in the op table.
      - op table
-     - Return OTA tail 58 mV over vdsat at ss_cold under data, offset OTA tail 152 mV.
+     - Return OTA tail 58 mV over vdsat at ss_cold under data, offset OTA tail 157 mV.
    * - R7
      - moderate
      - The op table read the lowest vt after one step from 20 to 36 uA, 14 mV above what PRBS7 reaches.
      - Every margin of the op table is the lowest over one PRBS7 period from the operating point.
      - op table
-     - vt reaches 818 mV at ss_cold.
+     - vt reaches 817 mV at ss_cold.
    * - R8
      - serious
      - Only code 3 was read for noise. Codes 0, 1 and 2 gave 464, 317 and 106 nA at tt, from the split tails and the unfiltered steering reference.
      - The steering reference is filtered (150 kohm into 1.8 pF). The tails stay as they are, because a quieter tail needs more vdsat and the vga1 tails keep only 60 mV at ss_cold. Stretch rows give the noise at codes 0, 1 and 2 against 200 nA in every run.
      - noise testbench, noise_code rows
-     - 441, 298, 101 and 76 nA at codes 0 to 3 at tt. Codes 0 and 1 miss the stretch rows.
+     - 441, 298, 101 and 76 nA at codes 0 to 3 at tt before C5, and codes 0 and 1 missed 200 nA. C5 mends them.
    * - M1
      - moderate
      - Neither integrator is ideal. The OTA output conductance (0.51 uS for OTA 1, 0.23 uS for OTA 2 at tt) against gm of 9.0 uS and 15.0 uS limits the loop gain at 1 Hz to 13.2 dB (return) and 29.3 dB (offset). The return loop leaves an error at the TIA outputs that grows with the photocurrent, and the offset loop must absorb it. A model with ideal integrators would hide this.
@@ -156,10 +156,22 @@ The plan was reviewed before design work against the requirements alone, by work
      - The model's transimpedance is the product of block gains that the model testbench measures itself, so the model_transimpedance row cannot find an error in the transistors. It finds an error in the characterisation or in the model's signal path.
      - The model's power-up is compared with the transistors' at every corner and code, and the transistors' time is printed beside the model's in every run.
      - model testbench
-     - Model less transistors at most 0.0024 dB at 10 MHz. Power-up within 1.3 us (ff_hot, code 0).
+     - Model less transistors at most 0.0078 dB at 10 MHz. Power-up within 2.1 us (ss_hot, code 0) wherever the transistors leave the 20 mV band. At ff_hot, code 0 the transistors stay inside it (-18.4 mV at most) while the model reaches -26.5 mV and takes 11.5 us.
    * - M3
      - moderate
      - A slip in OTA 2's tail (a tenth of its width) cuts its current to a twelfth. The transistors then slew C2 at about 24 mV/us (startup testbench at tt on the patched tree, extracted), and the model must show the same through its parameters, not through a typed-in value.
      - The OTA current limits come from an operating-point sweep of the held OTA, so the fault reaches the model's slew rate. The slip is a planted fault aimed at the model_settling row.
      - fault narrow_offset_tail
-     - With the fault, the model takes 30.5 to 31.9 us at the fast corners and is still outside 20 mV at the end of its 40 us record at tt and the slow corners, at both codes. The transistors, run in the same testbench, take 29.0 to 31.2 us and end outside at the same six runs (``signoff run signoff/habrix.toml --only faults``). The fault is caught in every CI run.
+     - With the fault, the model takes 31.8 to 39.1 us at the fast corners and is still outside 20 mV at the end of its 40 us record at tt and the slow corners, at both codes. The transistors, run in the same testbench, take 31.3 to 37.8 us and end outside at the same six runs (fault run of the last ``signoff run signoff/habrix.toml``). The fault is caught in every CI run.
+   * - C3
+     - serious
+     - The bandwidth at the crossing of ff, 1.98 V, 85 C and high resistors and capacitors was 237 MHz on the extracted core, and it was listed as out of reach after three attempts that all retuned sizes.
+     - Capacitive degeneration in both stages: a 72 fF MIM capacitor across the sources of each pair, switched in by NMOS devices while the stage's gain pin is high and out at the low setting, where it would peak the heavily degenerated stage.
+     - ``make crossed``, bandwidth and eye_code0 rows, ac testbench peaks
+     - 262 MHz at that crossing and at least 310 MHz at every other crossing (``make crossed``, extracted). At the sign-off corners the bandwidth is at least 335 MHz (ss_hot, was 283 MHz), no code peaks above its 10 MHz value, and the eye at code 0 is at least 0.968 (ss_cold).
+   * - C5
+     - serious
+     - The noise row names no gain code, so it holds at every code. Codes 0 and 1 gave 441 nA and 298 nA at tt. Broken down by device (``make noise``), the stage-2 split tails set code 0 and the stage-1 split tails code 1, each putting about i_n RL on its stage output at the low setting.
+     - At the low setting of each stage the switched part of each tail is turned off by its gate, and its share of the load current flows through two bleeder resistors into one common sink, whose noise is common mode. The pair runs on 100 uA (vga1) or 125 uA (vga2) of 300 uA there, at the same supply current. The lock holds noise rows at codes 0 to 2.
+     - noise_code0 to noise_code2 rows, bleeder sink margins in the op table
+     - 178, 158 and 80 nA at codes 0, 1 and 2 and 76 nA at code 3 (tt, extracted). Each bleeder sink keeps at least 79 mV over vdsat under data at code 0 (vga2, ss_cold, schematic), and every other margin of the op table stays at or above its aim.

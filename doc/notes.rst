@@ -63,6 +63,41 @@ Code-0 noise
 
 Filtering the steering reference (150 kohm into 1.8 pF) cut the code-0 output noise from 707 uV to 659 uV at tt. The rest comes from the split tails of vga1: with 8.5 kohm of degeneration nearly all of a tail's noise current leaves through one side of the pair. A quieter tail needs a lower gm at the same current, so a larger vdsat, and the vga1 tails have 63 mV to spare at ss_cold. The input-referred noise stays near 460 nA at code 0 and 310 nA at code 1, against the 200 nA of the stretch rows.
 
+Noise at the low gain codes
+---------------------------
+
+With the noise row held at every code, codes 0 and 1 gave 441 nA and 298 nA at tt on the extracted core. ``make noise`` breaks the output noise down by device with ngspice's noise contributions, the fingers of one drawn device taken together. On the extracted core before the change below it gave, in uV at the output over 1 kHz to 250 MHz:
+
+====================================  ========  ========
+Device                                Code 0    Code 1
+====================================  ========  ========
+vga2 split tails, each                264       209
+vga1 split tails, each                212       453
+vga2 switched segment                 73        below 82
+vga2 loads, each                      65        below 82
+offset-loop gate resistor             56        below 82
+vga1 loads, each                      51        109
+steering tails, each                  below 51  91
+total                                 524       782
+====================================  ========  ========
+
+At code 0 the stage-2 tails set the noise, not the vga1 tails that the earlier entry names. A split tail's noise current leaves a heavily degenerated pair almost whole through one load, so a stage at its low setting puts about i_n RL of each tail on its output whatever its gain. At code 0 the whole chain behind the TIA has a gain of about 0.4, and the stage-2 output floor is referred to the input through only 1.2 kohm. A quieter tail of the same current needs more vdsat, which ss_cold does not leave, and more current in the same structure lowers the noise only as its square root.
+
+The fix works on the tail current at the low setting. Each tail is split into an always-on part and a part whose gate a switch takes to vss when the stage's gain pin is low. The load current that the switched part carried then flows through two resistors from the outputs into one common sink, so the output level moves by less than 9 mV (ss_cold), and the sink's noise reaches both outputs alike. The low setting needs little gm under heavy degeneration, so the pair runs on 100 uA (vga1) or 125 uA (vga2) of 300 uA there. The tail noise falls with the current, the bleeder resistors lower the output impedance, and the degeneration for the same gain is lower. The supply current is unchanged at every code. The bleeder lowers the stage-1 impedance at g1 = 0 by 1.5 times, and the offset loop's crossover with it, because its injection point is the stage-1 load.
+
+The attempts, each from ``signoff sim signoff/habrix.toml noise --corner tt --schematic`` unless stated:
+
+#. Switched tails and bleeders in both stages, pair at 100 uA at the low setting: 187 nA at code 0 and 169 nA at code 1, span 20.4 dB.
+#. Less degeneration at the low settings, for a span of 18.8 dB at tt instead of 20.4 dB: 168 nA and 159 nA. The worst span is 18.6 dB (ff_cold).
+#. vga2 at 125 uA at its low setting, because at 100 uA its sink kept only 23 mV over vdsat under data at ss_cold: 180 nA and 161 nA.
+
+Two other changes were tried and not kept: vga1 at 75 uA at its low setting (181 nA and 170 nA, because the gain fell with gm) and vga2 tails at 2 um (183 nA at both codes, and the vga2 tail margin at ss_cold fell from 104 mV to 62 mV). On the extracted core the noise is 178, 158, 80 and 76 nA at codes 0 to 3. The largest contributions left at code 0 are the vga2 always-on tails (97 uV each), the vga1 always-on tails (79 uV each) and the vga2 loads (47 uV each).
+
+Operating points outside signoff's settings
+-------------------------------------------
+
+A copy of a testbench deck run by plain ``ngspice -b`` gave the vga2 bleeder sink 95 mV over vdsat at ss_cold, code 0, while the same deck under ``signoff sim`` gave 23 mV under data. signoff's start-up file sets ``ngbehavior=hsa``, which the kit's device models need, and without it the transistors read differently. Every figure here now comes from ``signoff sim`` or from a deck run with signoff's start-up file (``scripts/noisebreak.tcl`` points ngspice at it), and vga2 runs on 125 uA at its low setting.
+
 Pins not found in the top cell
 ------------------------------
 
@@ -92,7 +127,7 @@ Bandwidth at the fast, hot, high-resistance crossing
 #. The stage loads and degeneration 8 % shorter, made for the bandwidth lost on extraction, gave 221 MHz on the extracted core.
 #. A TIA NMOS of 0.18 um instead of 0.15 um (6.6 um wide, so the trip point stays put) raises the inverter's output resistance. The extracted bandwidth at that crossing rose to 237 MHz, and at tt from 303 MHz to 321 MHz.
 
-The crossing still misses the specification's 250 MHz by 5 %, and stands in ``signoff/pending`` with its figure. The locked corners pair the fast process with low resistors, where it gives 331 MHz (ff_hot, extracted).
+None of the three changed the structure at the cause, which is the stage poles with the loads at their high corner. The fourth change is capacitive degeneration in both stages: a MIM capacitor across the sources of each pair, switched in by two NMOS devices when the stage's gain pin is high. Its zero sits near the stage's output pole at the high setting, where the degeneration is 1.1 kohm, and it is switched out at the low setting, where it would peak the heavily degenerated stage. A 50 fF capacitor (5 um by 5 um) gave 248 MHz at that crossing on the extracted core, and 72 fF (6 um) gave 262 MHz, with no peak above the 10 MHz value at any code and sign-off corner (``ac``, extracted). The narrower PMOS switches of the vga1 load capacitor (15 um instead of 30 um) add about 6 % on the schematic. ``make crossed`` now meets every bandwidth.
 
 Model figures printed twice
 ---------------------------
