@@ -84,7 +84,7 @@ The plan was reviewed before design work against the requirements alone, by work
      - The CPU estimate left out the loops and model testbenches and the fault reruns.
      - Every run counted, faults aimed at short rows.
      - CI time
-     - ``make test`` with both sign-off runs on the extracted core, the model testbench and all three faults took 1090 s and 1309 s on 8 cores in two CI runs on clean clones (18 min 10 s and 21 min 49 s for the whole .ci/run).
+     - ``make test`` with both sign-off runs on the extracted core, the model testbench and all three faults took 1808 s on 8 cores in the CI run on a clean clone of e319b90. Before the VGA stages gained switched tails and bleeders (84 more extracted devices) it took 1090 s and 1309 s.
    * - D13
      - minor
      - res_high_po rises with temperature, so the lowest transimpedance was expected at ff_cold, and the VGA noise share was underestimated.

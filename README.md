@@ -96,7 +96,7 @@ There is no logic in Habrix. The gain pins drive the VGA switches through one in
 | gnuplot | pictures |
 | GNU make, patch | build, and the planted faults that signoff applies |
 
-CI (`.ci/run`) installs the distribution packages, checks that every tool is present, runs `make test` and prints `signoff/pending`. On clean clones with an empty HOME, `make test` took 1090 s and 1309 s on 8 cores in two runs (the whole .ci/run 18 min 10 s and 21 min 49 s). In signoff/habrix.toml the specification rows took 691 s and 794 s on the extracted core, with the model testbench, and the two circuit faults 354 s and 476 s. Both configurations ended SIGNOFF PASS. The table above is that run's.
+CI (`.ci/run`) installs the distribution packages, checks that every tool is present, runs `make test` and prints `signoff/pending`. On a clean clone of e319b90 with an empty HOME, `make test` took 1808 s on 8 cores. In signoff/habrix.toml the specification rows took 1221 s on the extracted core, with the model testbench, and the two circuit faults 521 s. Both configurations ended SIGNOFF PASS, and the results table of that run equals the one above. The VGA stages' switched tails and bleeders added 84 devices to the extracted core (432 against 348), and the run took about 8 minutes longer than the 1090 s to 1309 s before them.
 
 ## Release record
 
