@@ -4,7 +4,7 @@
 * loads
 * 1.7 kohm carries 300 uA plus 25 uA of steering, so the stage-2 input rests near vdd - 0.55 V
 * and the vga2 tails keep 50 mV above vdsat under data at ss_cold
-* low enough that the wired stage-1 output keeps its pole near 430 MHz at ss_hot, extracted
+* low enough for the wired stage-1 output pole at ss_hot
 xrlp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=6.1
 xrln vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=6.1
 
@@ -22,6 +22,7 @@ xmtpb sp tailg vss vss sky130_fd_pr__nfet_01v8 w=172 l=1 nf=16 ad=49.9 as=49.9 p
 xmtnb sn tailg vss vss sky130_fd_pr__nfet_01v8 w=172 l=1 nf=16 ad=49.9 as=49.9 pd=52 ps=52
 
 * tail gate, nbias at g1 = 1 and vss at g1 = 0
+* minimum switches, since the gate draws no current and g1 is static
 xmtg nbias g1 tailg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmto tailg g1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -31,9 +32,11 @@ xmto tailg g1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * the 3.3 kohm lowers the stage-1 impedance by 1.5 times at g1 = 0, and the offset loop's crossover with it
 xrbp outp bp vss sky130_fd_pr__res_high_po w=1.41 l=13.1
 xrbn outn bn vss sky130_fd_pr__res_high_po w=1.41 l=13.1
+* 10 um switches, so that their on-resistance is a small part of the 3.3 kohm
 xmbp bp g1b bleed vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=11.6
 xmbn bn g1b bleed vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=11.6
-* the sink sits near 0.2 V at ss_cold, 0.1 V clear of its vdsat
+* the sink is twice a switched tail and carries what both of them leave
+* it sits near 0.2 V at ss_cold, 0.1 V clear of its vdsat
 xmk bleed nbias vss vss sky130_fd_pr__nfet_01v8 w=344 l=1 nf=32 ad=99.8 as=99.8 pd=104 ps=104
 
 * degeneration
@@ -45,7 +48,8 @@ xrsw dp dn vss sky130_fd_pr__res_high_po w=0.69 l=4.0
 xmsw dp g1 dn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=12.3 ps=12.3
 
 * capacitive degeneration
-* about 50 fF across the sources at g1 = 1 puts a zero near the stage-1 pole
+* 72 fF across the sources at g1 = 1 lifts the top of the band
+* 50 fF gave 248 MHz and 72 fF 262 MHz at ff, 1.98 V, 85 C, high resistors and capacitors, extracted
 * it would peak the heavily degenerated g1 = 0 setting, so it is switched out there
 xcs csp csn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xmcsp sp g1 csp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.6 ps=11.2

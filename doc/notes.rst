@@ -81,7 +81,7 @@ steering tails, each                  below 51  91
 total                                 524       782
 ====================================  ========  ========
 
-At code 0 the stage-2 tails set the noise, not the vga1 tails that the earlier entry names. A split tail's noise current leaves a heavily degenerated pair almost whole through one load, so a stage at its low setting puts about i_n RL of each tail on its output whatever its gain. At code 0 the whole chain behind the TIA has a gain of about 0.4, and the stage-2 output floor is referred to the input through only 1.2 kohm. A quieter tail of the same current needs more vdsat, which ss_cold does not leave, and more current in the same structure lowers the noise only as its square root.
+At code 0 the stage-2 tails set the noise, not the vga1 tails that the earlier entry names. A split tail's noise current leaves a heavily degenerated pair almost whole through one load, so a stage at its low setting puts about i_n RL of each tail on its output whatever its gain. At code 0 the transimpedance is only 1.2 kohm, and the stage-2 output floor is referred to the input through it. A quieter tail of the same current needs more vdsat, which ss_cold does not leave, and more current in the same structure lowers the noise only as its square root.
 
 The fix works on the tail current at the low setting. Each tail is split into an always-on part and a part whose gate a switch takes to vss when the stage's gain pin is low. The load current that the switched part carried then flows through two resistors from the outputs into one common sink, so the output level moves by less than 9 mV (ss_cold), and the sink's noise reaches both outputs alike. The low setting needs little gm under heavy degeneration, so the pair runs on 100 uA (vga1) or 125 uA (vga2) of 300 uA there. The tail noise falls with the current, the bleeder resistors lower the output impedance, and the degeneration for the same gain is lower. The supply current is unchanged at every code. The bleeder lowers the stage-1 impedance at g1 = 0 by 1.5 times, and the offset loop's crossover with it, because its injection point is the stage-1 load.
 

@@ -88,6 +88,20 @@ proc noisebreak::read_log {path} {
     return $codes
 }
 
+# a run of the noise testbench covers every gain code, so one cut short fails
+proc noisebreak::complete {codes path} {
+    set missing {}
+    foreach code {0 1 2 3} {
+        if {![dict exists $codes $code]} {
+            lappend missing $code
+        }
+    }
+    if {[llength $missing] > 0} {
+        prbs::fail "$path: no noise at code [join $missing {, }]" DATA
+    }
+    return $codes
+}
+
 # squared noise of each device; a generator inside a device already listed is skipped
 proc noisebreak::group {generators devices} {
     set groups {}
@@ -180,7 +194,7 @@ proc noisebreak::main {arguments} {
         cd $dir
         set log [run $dir]
         cd $here
-        set text [report [read_log $log] $devices [dict get $settings count]]
+        set text [report [complete [read_log $log] $log] $devices [dict get $settings count]]
     } message failure]} {
         return [prbs::complain noisebreak.tcl $message $failure $usage]
     }

@@ -23,7 +23,7 @@ proc noisebreak_test::failure {script} {
 # devices
 
 test noisebreak-1.1 {fingers with drain and source swapped are one device} -body {
-    set devices [noisebreak::devices [noisebreak_test::case noise_cells.spice]]
+    set devices [noisebreak::devices [noisebreak_test::case noise_core.sp]]
     list [dict get $devices x0] [expr {[dict get $devices x0] eq [dict get $devices x1]}] \
             [dict get $devices x2] [dict get $devices x3] [dict get $devices x4] [dict exists $devices xtia]
 } -result {{nfet_01v8, gate nbias, vss and xvga1_sp} 1 {nfet_01v8, gate nbias, vss and xvga1_sn} {res_high_po_1p41, v1p and vdd} {res_high_po_1p41, v1n and vdd} 0}
@@ -49,14 +49,23 @@ test noisebreak-2.3 {a code without its total fails} -body {
 } -result {noise_breakdown_no_total.log: code 3 has no total or no device noise}
 
 test noisebreak-2.4 {a log without a noise run fails} -body {
-    noisebreak_test::failure {noisebreak::read_log [noisebreak_test::case noise_cells.spice]}
-} -result {noise_cells.spice holds no noise run}
+    noisebreak_test::failure {noisebreak::read_log [noisebreak_test::case noise_core.sp]}
+} -result {noise_core.sp holds no noise run}
+
+test noisebreak-2.5 {a run that misses a gain code fails} -body {
+    set codes [noisebreak::read_log [noisebreak_test::case noise_breakdown.log]]
+    noisebreak_test::failure {noisebreak::complete $codes run.log}
+} -result {run.log: no noise at code 1, 2}
+
+test noisebreak-2.6 {a run with every gain code passes whole} -body {
+    noisebreak::complete {0 a 1 b 2 c 3 d} run.log
+} -result {0 a 1 b 2 c 3 d}
 
 # grouping and report
 
 test noisebreak-3.1 {generators inside a device are not counted twice, fingers add in power} -body {
     set codes [noisebreak::read_log [noisebreak_test::case noise_breakdown.log]]
-    set devices [noisebreak::devices [noisebreak_test::case noise_cells.spice]]
+    set devices [noisebreak::devices [noisebreak_test::case noise_core.sp]]
     set groups [noisebreak::group [dict get $codes 0 generators] $devices]
     set result {}
     dict for {key square} $groups {
@@ -67,7 +76,7 @@ test noisebreak-3.1 {generators inside a device are not counted twice, fingers a
 
 test noisebreak-3.2 {largest first whatever the order of the log, referred by the transimpedance} -body {
     set codes [noisebreak::read_log [noisebreak_test::case noise_breakdown.log]]
-    set devices [noisebreak::devices [noisebreak_test::case noise_cells.spice]]
+    set devices [noisebreak::devices [noisebreak_test::case noise_core.sp]]
     noisebreak::report $codes $devices 3
 } -result {code 0: transimpedance 1000 ohm, output 300.0 uV, input-referred 300.0 nA
     200.0 uV  200.0 nA  75.6 %  nfet_01v8, gate nbias, vss and xvga1_sp
