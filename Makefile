@@ -12,7 +12,7 @@ NOISE_RUN := build/signoff/habrix.sim.noise/spec/noise/tt
 LOOPS_RUN := build/signoff/habrix.sim.loops/spec/loops/tt_gain_3.0
 MODEL_RUN := build/signoff/habrix.sim.model/spec/model/tt_gain_3
 
-.PHONY: all layout eye model ramp op noise crossed plots results test release tools clean
+.PHONY: all layout eye model ramp op noise gainchange crossed plots results test release tools clean
 
 all: build/prbs7.sp build/prbs7_long.sp layout
 
@@ -59,6 +59,11 @@ noise: tools all
 	$(SIGNOFF) sim signoff/habrix.toml noise --corner tt
 	$(TCLSH) scripts/noisebreak.tcl -dir $(NOISE_RUN) > build/noise_breakdown.txt
 	cat build/noise_breakdown.txt
+
+# gain changes over 30 mismatch samples at ss_cold, too many for ci
+gainchange: tools all
+	$(SIGNOFF) sim signoff/habrix.toml gain_change --corner ss_cold --samples 30 | tee build/gainchange.log
+	grep -q '^row gain_change_excursion_mismatch, ' build/gainchange.log
 
 # crossed corners, once, into doc/crossed_corners.rst
 crossed: tools all

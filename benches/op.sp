@@ -17,17 +17,20 @@ option noinit
 op
 let vt_mv = 1000*v(xcore.vt)
 let vd_mv = 1000*v(xcore.vd)
-let idd_ma = -1000*i(v.xfixture.vsupply)
+let idd_ma = -1000*i(v.xfixture.xsupplies.vsupply)
 let i_tia_ua = 1e6*abs(@m.xcore.xtia.xmp.msky130_fd_pr__pfet_01v8_lvt[id])
 let i_dummy_ua = 1e6*abs(@m.xcore.xdummy.xmp.msky130_fd_pr__pfet_01v8_lvt[id])
-let i_vga1_ua = 1e6*(@m.xcore.xvga1.xmtp.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga1.xmtn.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga1.xmtpb.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga1.xmtnb.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga1.xmk.msky130_fd_pr__nfet_01v8[id])
-let i_vga2_ua = 1e6*(@m.xcore.xvga2.xmtp.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga2.xmtn.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga2.xmtpb.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga2.xmtnb.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga2.xmk.msky130_fd_pr__nfet_01v8[id])
+let i_vga1_ua = 1e6*(@m.xcore.xvga1.xmtp.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga1.xmtn.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga1.xmtpb.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga1.xmtnb.msky130_fd_pr__nfet_01v8[id])
+let i_vga2_ua = 1e6*(@m.xcore.xvga2.xmtp.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga2.xmtn.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga2.xmtpb.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xvga2.xmtnb.msky130_fd_pr__nfet_01v8[id])
 let i_buffer_ua = 1e6*(@m.xbuffer.xmtp.msky130_fd_pr__nfet_01v8[id] + @m.xbuffer.xmtn.msky130_fd_pr__nfet_01v8[id])
 let i_return_ua = 1e6*(abs(@m.xcore.xreturn.xmpb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xcore.xreturn.xmpt.msky130_fd_pr__pfet_01v8[id]))
 let i_offset_ua = 1e6*(@m.xcore.xoffset.xmt.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xoffset.xmr.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xoffset.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xoffset.xmt2.msky130_fd_pr__nfet_01v8[id])
 let int1_out_mv = 1000*v(xcore.xreturn.out)
 let int2_out_mv = 1000*v(xcore.xoffset.out)
 let out_mv = 500*(v(outp) + v(outn))
+let vga1_switch_mv = 1000*max(abs(@m.xcore.xvga1.xmsp.msky130_fd_pr__nfet_01v8_lvt[vds]), abs(@m.xcore.xvga1.xmsn.msky130_fd_pr__nfet_01v8_lvt[vds]))
+let vga2_switch_mv = 1000*max(abs(@m.xcore.xvga2.xmsp.msky130_fd_pr__nfet_01v8_lvt[vds]), abs(@m.xcore.xvga2.xmsn.msky130_fd_pr__nfet_01v8_lvt[vds]))
+print vga1_switch_mv vga2_switch_mv
 print vt_mv vd_mv idd_ma i_tia_ua i_dummy_ua i_vga1_ua i_vga2_ua i_buffer_ua i_return_ua i_offset_ua int1_out_mv int2_out_mv out_mv
 destroy all
 
@@ -39,6 +42,10 @@ save @m.xcore.xvga1.xmtp.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xvga1.xmtp.msky1
 save @m.xcore.xvga1.xmtn.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xvga1.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xcore.xvga2.xmtp.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xvga2.xmtp.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xcore.xvga2.xmtn.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xvga2.xmtn.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xcore.xvga1.xmtpb.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xvga1.xmtpb.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xcore.xvga1.xmtnb.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xvga1.xmtnb.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xcore.xvga2.xmtpb.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xvga2.xmtpb.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xcore.xvga2.xmtnb.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xvga2.xmtnb.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xcore.xoffset.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xoffset.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xcore.xoffset.xmt1.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xoffset.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xcore.xoffset.xmt2.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xoffset.xmt2.msky130_fd_pr__nfet_01v8[vdsat]
@@ -89,6 +96,12 @@ let vga1_pair_mv = min(vecmin(m), vecmin(n))
 let m = 1e3*(abs(@m.xcore.xvga2.xmtp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xvga2.xmtp.msky130_fd_pr__nfet_01v8[vdsat]))
 let n = 1e3*(abs(@m.xcore.xvga2.xmtn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xvga2.xmtn.msky130_fd_pr__nfet_01v8[vdsat]))
 let vga2_tail_mv = min(vecmin(m), vecmin(n))
+let m = 1e3*(abs(@m.xcore.xvga1.xmtpb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xvga1.xmtpb.msky130_fd_pr__nfet_01v8[vdsat]))
+let n = 1e3*(abs(@m.xcore.xvga1.xmtnb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xvga1.xmtnb.msky130_fd_pr__nfet_01v8[vdsat]))
+let vga1_steered_mv = min(vecmin(m), vecmin(n))
+let m = 1e3*(abs(@m.xcore.xvga2.xmtpb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xvga2.xmtpb.msky130_fd_pr__nfet_01v8[vdsat]))
+let n = 1e3*(abs(@m.xcore.xvga2.xmtnb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xvga2.xmtnb.msky130_fd_pr__nfet_01v8[vdsat]))
+let vga2_steered_mv = min(vecmin(m), vecmin(n))
 let m = 1e3*(abs(@m.xcore.xvga2.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xvga2.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let n = 1e3*(abs(@m.xcore.xvga2.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xvga2.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let vga2_pair_mv = min(vecmin(m), vecmin(n))
@@ -114,20 +127,33 @@ let steering_pair_mv = min(vecmin(m), vecmin(n))
 let m = 1e3*(abs(@m.xcore.xoffset.xmt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xoffset.xmt1.msky130_fd_pr__nfet_01v8[vdsat]))
 let n = 1e3*(abs(@m.xcore.xoffset.xmt2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xoffset.xmt2.msky130_fd_pr__nfet_01v8[vdsat]))
 let steering_tail_mv = min(vecmin(m), vecmin(n))
-print vga1_tail_mv vga1_pair_mv vga2_tail_mv vga2_pair_mv buffer_tail_mv buffer_follower_mv
+print vga1_tail_mv vga1_pair_mv vga2_tail_mv vga2_pair_mv vga1_steered_mv vga2_steered_mv buffer_tail_mv buffer_follower_mv
 print return_tail_mv return_pair_mv offset_tail_mv offset_pair_mv steering_pair_mv steering_tail_mv
 destroy all
 
-* bleeder sinks, which conduct at code 0 alone, over one prbs7 period from that operating point
+* steered tails at the low setting, where they sink the bleeders: both stages at code 0, vga2 at code 2
+save @m.xcore.xvga1.xmtpb.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xvga1.xmtpb.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xcore.xvga1.xmtnb.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xvga1.xmtnb.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xcore.xvga2.xmtpb.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xvga2.xmtpb.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xcore.xvga2.xmtnb.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xvga2.xmtnb.msky130_fd_pr__nfet_01v8[vdsat]
 alterparam code = 0
 reset
-save @m.xcore.xvga1.xmk.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xvga1.xmk.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xcore.xvga2.xmk.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xvga2.xmk.msky130_fd_pr__nfet_01v8[vdsat]
 tran 10p 320n
-let m = 1e3*(@m.xcore.xvga1.xmk.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xvga1.xmk.msky130_fd_pr__nfet_01v8[vdsat])
-let vga1_bleeder_mv = vecmin(m)
-let m = 1e3*(@m.xcore.xvga2.xmk.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xvga2.xmk.msky130_fd_pr__nfet_01v8[vdsat])
-let vga2_bleeder_mv = vecmin(m)
+let m = 1e3*(@m.xcore.xvga1.xmtpb.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xvga1.xmtpb.msky130_fd_pr__nfet_01v8[vdsat])
+let n = 1e3*(@m.xcore.xvga1.xmtnb.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xvga1.xmtnb.msky130_fd_pr__nfet_01v8[vdsat])
+let vga1_bleeder_mv = min(vecmin(m), vecmin(n))
+let m = 1e3*(@m.xcore.xvga2.xmtpb.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xvga2.xmtpb.msky130_fd_pr__nfet_01v8[vdsat])
+let n = 1e3*(@m.xcore.xvga2.xmtnb.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xvga2.xmtnb.msky130_fd_pr__nfet_01v8[vdsat])
+let vga2_bleeder_mv = min(vecmin(m), vecmin(n))
 print vga1_bleeder_mv vga2_bleeder_mv
+destroy all
+
+alterparam code = 2
+reset
+tran 10p 320n
+let m = 1e3*(@m.xcore.xvga2.xmtpb.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xvga2.xmtpb.msky130_fd_pr__nfet_01v8[vdsat])
+let n = 1e3*(@m.xcore.xvga2.xmtnb.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xvga2.xmtnb.msky130_fd_pr__nfet_01v8[vdsat])
+let vga2_bleeder_code2_mv = min(vecmin(m), vecmin(n))
+print vga2_bleeder_code2_mv
 .endc
 .end

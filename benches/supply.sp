@@ -9,9 +9,9 @@ xbuffer vop von outp outn nbias vdd 0 buffer
 .control
 * a failed operating point must stop the run, not fall back to a transient one
 optran 1 1 1 0 0 0
-save v.xfixture.vsupply#branch
+save v.xfixture.xsupplies.vsupply#branch
 tran 10p 20n
-meas tran supply avg i(v.xfixture.vsupply) from=10n to=20n
+meas tran supply avg i(v.xfixture.xsupplies.vsupply) from=10n to=20n
 let idd = -1e3 * supply
 echo "idd_ma = $&idd"
 .endc

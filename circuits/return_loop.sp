@@ -8,18 +8,24 @@ xmb pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 
 xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=7.3 ps=11
 xmpt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=7.3 ps=11
 
+* input filter
+* 50 kohm per side into the pair's gate capacitance, near 3 MHz, so the large pair does not load the tia outputs
+xrfp sensep fp vss sky130_fd_pr__res_high_po w=0.35 l=48.6
+xrfn sensen fn vss sky130_fd_pr__res_high_po w=0.35 l=48.6
+
 * input pair
 * 45 kohm in each source holds gm near 11 uS and gm/Itail near 5 per volt, so data at the tia output stays linear
-* short and wide for a low gate-source drop, which the tail needs at ss_cold
+* 160 um2 a side holds its offset sigma near 1.5 mV, because a change of g1 steps the output by about 3.4 times it
+* wide for a low gate-source drop, which the tail needs at ss_cold
 xrsp tail sp vss sky130_fd_pr__res_high_po w=0.35 l=44.5
 xrsn tail sn vss sky130_fd_pr__res_high_po w=0.35 l=44.5
-xm1 d1 sensep sp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=6.6 pd=13.2 ps=15.1
-xm2 out sensen sn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=6.6 pd=13.2 ps=15.1
+xm1 d1 fp sp vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=24.6 pd=92 ps=98
+xm2 out fn sn vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=24.6 pd=92 ps=98
 
 * mirror
 * one finger of the sink over 20 times its resistor, so the ota rests balanced at the sink gate voltage
-xm3 d1 d1 r3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm4 out d1 r4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm3 d1 d1 r3 vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm4 out d1 r4 vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xr3 r3 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 xr4 r4 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 

@@ -21,6 +21,6 @@ xvga2 v1p v1n vop von g0 nbias vdd vss vga2
 
 * loops
 xreturn vd vt iin nbias vdd vss return_loop
-xoffset vop von v1p v1n g0 nbias vdd vss offset_loop
+xoffset vop von v1p v1n g1 g0 nbias vdd vss offset_loop
 
 .ends rx_core

@@ -64,8 +64,17 @@ proc via {lower upper x y} {
 
 # finger length of a res_high_po_0p35 snake that magic extracts at the given
 # total length, since each end contact takes 2.08 um and each turn adds 0.13 um
+# whole 10 nm only, because a finger on the 5 nm grid extracts 0.37 um longer
 proc snake {total nx} {
-    return [expr {round(($total + 4.16 - 0.13 * ($nx - 1)) / $nx * 200) / 200.0}]
+    return [expr {round(($total + 4.16 - 0.13 * ($nx - 1)) / $nx * 100) / 100.0}]
+}
+
+# a device's shapes relative to its corner, from a copy drawn and removed again
+proc sample {model params} {
+    set shapes [device probe $model 0 0 $params]
+    select cell probe
+    delete
+    return $shapes
 }
 
 # bounding box of the layers found inside an area, or {} if none
@@ -116,11 +125,11 @@ proc inset {rect d} {
 # The generator draws the device far from the layout so that the probes
 # below see only its own shapes. It is then moved into place. The extra
 # parameter flip 1 mirrors the device left to right. The result holds the
-# bounding box and the centre line of the guard ring, then for a mosfet the
-# x of its source and drain stripes and fingers, the y extent of the stripes
-# and the y of its gate contact rows, for a resistor its end contacts, and
-# for a mim cap the top plate contact and bottom plate via of every unit,
-# row by row.
+# bounding box, the flip and the centre line of the guard ring, then for a
+# mosfet the x of its source and drain stripes and fingers, the y extent of
+# the stripes and the y of its gate contact rows, for a resistor its end
+# contacts, and for a mim cap the top plate contact and bottom plate via of
+# every unit, row by row.
 proc device {name model x y params} {
     set flip [expr {[dict exists $params flip] && [dict get $params flip]}]
     set params [dict remove $params flip]
@@ -138,7 +147,7 @@ proc device {name model x y params} {
     set dy [expr {$y - $y1}]
     set params [dict merge [sky130::${model}_defaults] $params]
     set contact [dict get $sky130::ruleset contact_size]
-    set result [dict create bbox [shifted $bbox $dx $dy]]
+    set result [dict create bbox [shifted $bbox $dx $dy] flip $flip]
 
     set ring [extent {psc nsc} {*}$bbox]
     if {$ring ne {}} {

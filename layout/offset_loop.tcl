@@ -140,7 +140,7 @@ proc steering {} {
     offset::dogleg refg 39.225 $steer_gate 17.6 42 $height
 
     # gain switch resistor above xmsw
-    set rdt [device xrdt sky130_fd_pr__res_high_po_0p69 27.23 12.5 {w 0.69 l 11.5}]
+    set rdt [device xrdt sky130_fd_pr__res_high_po_0p69 27.23 12.5 {w 0.69 l 4.3}]
     lassign [dict get $rdt ends] da_end db_end
     vwire metal1 27.975 0.23 11.525 12.765
     offset::ties 11.525 27.975
@@ -169,9 +169,9 @@ proc steering {} {
     hwire metal2 $y 0.3 $x 29.425
     vwire metal2 29.425 0.3 9.5 $y
 
-    # g0 inverter
-    set mn [device xmin $nmos 43.425 6 {w 0.42 l 0.15 botc 0}]
-    set mp [device xmip sky130_fd_pr__pfet_01v8 46.525 6 {w 0.84 l 0.15 botc 0}]
+    # g1 inverter
+    set mn [device xmin1 $nmos 43.425 6 {w 0.42 l 0.15 botc 0}]
+    set mp [device xmip1 sky130_fd_pr__pfet_01v8 46.525 6 {w 0.84 l 0.15 botc 0}]
     offset::grounded $mn [dict get $mn source]
     offset::ties $ring 44.48
     offset::grounded $mp [dict get $mp drain]
@@ -185,9 +185,9 @@ proc steering {} {
     vwire metal1 45.725 0.23 [dict get $mn gate] 8.6
     hwire metal1 [dict get $mp gate] 0.23 45.725 [dict get $mp finger]
     via metal1 metal2 45.725 8.6
-    offset::riser g0 45.725 8.6 $height
+    offset::riser g1 45.725 8.6 $height
 
-    # g0b to the switch gate
+    # g1b to the switch gate
     set switch_gate [dict get $msw gate]
     offset::gates $msw 0.15 {} 30.325
     via metal1 metal3 30.325 $switch_gate
@@ -250,22 +250,78 @@ proc offset_loop {} {
         vwire metal3 $x 0.4 $y $nbias_y
     }
 
-    # source resistors
+    # source resistors, the fixed one outside and the switched one inside with its shorting switch between
+    # sp and sn leave from the far ends, clear of the pair straps, and the tail runs under the end contacts
     set resistor {w 0.35 l 10.74 nx 4 snake 1}
-    set rsp [device xrsp $poly 40.995 16 $resistor]
-    set rsn [device xrsn $poly 56.505 16 $resistor]
-    lassign [dict get $rsp ends] sp_end tail_p
-    lassign [dict get $rsn ends] tail_n sn_end
-    foreach end [list $sp_end $tail_p $tail_n $sn_end] {
+    set fixed [list w 0.35 l [snake 22 4] nx 4 snake 1]
+    set extra [list w 0.35 l [snake 50 6] nx 6 snake 1]
+    set short {w 1 l 0.15 topc 0}
+    set rsp [device xrsp $poly 32.7 16 $fixed]
+    set mxp [device xmxp $nmos 38.2 16 $short]
+    set rxp [device xrxp $poly 40.81 16 $extra]
+    set rxn [device xrxn $poly 55.03 16 $extra]
+    set mxn [device xmxn $nmos 61.69 16 $short]
+    set rsn [device xrsn $poly 64.8 16 $fixed]
+    lassign [dict get $rsp ends] sp_end ap_outer
+    lassign [dict get $rxp ends] ap_inner tail_p
+    lassign [dict get $rxn ends] tail_n an_inner
+    lassign [dict get $rsn ends] an_outer sn_end
+    foreach end [list $sp_end $ap_outer $ap_inner $tail_p $tail_n $an_inner $an_outer $sn_end] {
         via locali metal2 {*}[midpoint $end]
     }
     lassign [midpoint $sp_end] sp_x end_y
     lassign [midpoint $sn_end] sn_x
-    hwire metal2 $end_y 0.3 [lindex [midpoint $tail_p] 0] [lindex [midpoint $tail_n] 0]
-    vwire metal2 $tail_x 0.3 12.2 $end_y
-    hwire metal1 16.265 0.29 $vss_x 60.6
+    set tail_y [expr {$end_y - 0.64}]
+    foreach {from to} [list $ap_outer $ap_inner $an_inner $an_outer] {
+        hwire metal2 $end_y 0.3 [lindex [midpoint $from] 0] [lindex [midpoint $to] 0]
+    }
+    hwire metal2 $tail_y 0.3 [dict get $mxp source] [dict get $mxn source]
+    foreach end [list $tail_p $tail_n] {
+        vwire metal2 [lindex [midpoint $end] 0] 0.3 $tail_y $end_y
+    }
+    foreach mos [list $mxp $mxn] {
+        via metal1 metal2 [dict get $mos source] $tail_y
+        via metal1 metal2 [dict get $mos drain] $end_y
+    }
+    vwire metal2 $tail_x 0.3 12.2 $tail_y
+    hwire metal1 16.265 0.29 $vss_x 69.8
     via metal1 metal2 $vss_x 16.265
-    offset::ties 16.265 43.245 58.755
+    offset::ties 16.265 34.95 39.255 43.89 58.11 62.745 67.05
+
+    # g0 inverter right of the tail
+    set x 70
+    set mn [device xmin0 $nmos $x 9 {w 0.42 l 0.15 botc 0}]
+    set mp [device xmip0 sky130_fd_pr__pfet_01v8 [expr {$x + 3.1}] 9 {w 0.84 l 0.15 botc 0}]
+    offset::grounded $mn [dict get $mn source]
+    offset::grounded $mp [dict get $mp drain]
+    set ring 9.265
+    hwire metal1 $ring 0.29 [expr {$x + 0.3}] [expr {$x + 1.8}]
+    hwire metal1 $ring 0.29 [expr {$x + 3.4}] [expr {$x + 4.9}]
+    offset::ties $ring [expr {$x + 1.055}] [expr {$x + 4.155}]
+    vwire metal1 [expr {$x + 0.6}] 0.29 6.265 $ring
+    via metal1 metal2 [expr {$x + 3.7}] $ring
+    vwire metal2 [expr {$x + 3.7}] 0.3 4 $ring
+    via metal1 metal2 [expr {$x + 3.7}] 4
+    hwire metal1 9.95 0.23 [dict get $mn drain] [dict get $mp source]
+    set jumper [expr {$x + 2.3}]
+    hwire metal1 [dict get $mn gate] 0.23 [dict get $mn finger] $jumper
+    vwire metal1 $jumper 0.23 [dict get $mn gate] 11.6
+    hwire metal1 [dict get $mp gate] 0.23 $jumper [dict get $mp finger]
+    via metal1 metal2 $jumper 11.6
+    offset::riser g0 $jumper 11.6 $height
+
+    # g0b along the gate contact rows of the switches, taken out past their rings
+    set g0b_y [dict get $mxp gate]
+    set out [expr {$x + 2.6}]
+    set left [expr {[lindex [dict get $mxp bbox] 0] - 0.45}]
+    set right [expr {[lindex [dict get $mxn bbox] 2] + 0.45}]
+    foreach mos [list $mxp $mxn] end [list $left $right] {
+        hwire metal1 $g0b_y 0.23 [dict get $mos finger] $end
+        via metal1 metal3 $end $g0b_y
+    }
+    via metal1 metal3 $out 9.95
+    vwire metal3 $out 0.4 9.95 $g0b_y
+    hwire metal3 $g0b_y 0.4 $left $out
 
     # input pair, a b b a
     set pair {w 4 l 2 botc 0}

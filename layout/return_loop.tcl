@@ -3,7 +3,9 @@ proc return_loop {} {
     load return_loop
 
     set finger {w 0.5 l 1 topc 0 viagb 100}
-    set pair {w 5 l 0.5 nf 4 botc 0}
+    set mirror {w 3 l 6 topc 0 viagb 100}
+    set pair {w 10 l 1 nf 8 botc 0}
+    set filter [list w 0.35 l [snake 48.6 4] nx 4 snake 1 viagb 100]
     set bias {w 5 l 2 nf 4 botc 0 viagb 100}
 
     # resistor end contacts are centred 1.91 um above the lower edge
@@ -42,7 +44,8 @@ proc return_loop {} {
     set base 6.5
     set rg [device rg sky130_fd_pr__res_high_po_0p35 [expr {$column(iin) + 1.0}] $base {l 9.08 viagb 100}]
     set x [expr {[lindex [dict get $rg bbox] 2] + 0.8}]
-    set track(rs) [expr {$base + 2.625}]
+    lassign [dict get [sample sky130_fd_pr__nfet_01v8 $mirror] bbox] - - - mirror_top
+    set track(rs) [expr {$base + $mirror_top + 0.35}]
     set track(iin) [expr {$track(rs) + 0.7}]
     set track(r3) [expr {$track(rs) + 1.4}]
     set track(r4) $track(r3)
@@ -53,9 +56,9 @@ proc return_loop {} {
     set x [expr {[lindex [dict get $r3 bbox] 2] + 0.8}]
     set sinkl [device msl sky130_fd_pr__nfet_01v8 $x $base [dict merge $finger {nf 10}]]
     set x [expr {[lindex [dict get $sinkl bbox] 2] + 0.5}]
-    set m3 [device m3 sky130_fd_pr__nfet_01v8 $x $base $finger]
+    set m3 [device m3 sky130_fd_pr__nfet_01v8 $x $base $mirror]
     set center [expr {[lindex [dict get $m3 bbox] 2] + 0.6}]
-    set m4 [device m4 sky130_fd_pr__nfet_01v8 [expr {$center + 0.6}] $base [dict merge $finger {flip 1}]]
+    set m4 [device m4 sky130_fd_pr__nfet_01v8 [expr {$center + 0.6}] $base [dict merge $mirror {flip 1}]]
     set x [expr {[lindex [dict get $m4 bbox] 2] + 0.5}]
     set sinkr [device msr sky130_fd_pr__nfet_01v8 $x $base [dict merge $finger {nf 10 flip 1}]]
     set x [expr {[lindex [dict get $sinkr bbox] 2] + 0.8}]
@@ -67,9 +70,9 @@ proc return_loop {} {
     set width [expr {[lindex [dict get $rs bbox] 2] + 0.5}]
 
     # stripes up to their tracks; the sink drains are the inner stripes
-    set top [expr {[lindex [dict get $m3 stripe] 1] + 0.06}]
     foreach {part net stripes} [list $sinkl rs source $sinkl iin drain $sinkr rs source \
             $sinkr iin drain $m3 r3 source $m3 d1 drain $m4 out source $m4 r4 drain] {
+        set top [expr {[lindex [dict get $part stripe] 1] + 0.06}]
         foreach x [dict get $part $stripes] {
             vwire metal1 $x 0.23 $top $track($net)
             via metal1 metal2 $x $track($net)
@@ -132,11 +135,12 @@ proc return_loop {} {
     via metal1 metal2 $column(gate) $track(gate)
 
     # n rings to vss under the vdd rail, beside the gate track
+    # the sink ties stand off the ring corners, where the pair and tail pmos bring vdd down on metal3
     foreach part [list $sinkl $m3 $m4 $sinkr $rs $rg] {
         lassign [dict get $part guard] x1 y1 x2 y2
         set x [expr {($x1 + $x2) / 2.0}]
-        if {$part eq $sinkl} {set x [expr {$x1 + 0.6}]}
-        if {$part eq $sinkr} {set x [expr {$x2 - 0.6}]}
+        if {$part eq $sinkl} {set x [expr {$x1 + 1.4}]}
+        if {$part eq $sinkr} {set x [expr {$x2 - 3.0}]}
         via metal1 metal2 $x [expr {$y1 - 0.05}]
         via metal1 metal2 $x 1.0
         vwire metal2 $x 0.32 1.0 [expr {$y1 - 0.05}]
@@ -144,11 +148,11 @@ proc return_loop {} {
 
     # input pair near the top, common centroid a b b a, with its source
     # resistors mirrored beside it
-    set ypair [expr {$height - 13.7}]
+    set ypair [expr {$height - 18.7}]
     set track(sp) [expr {$ypair - 0.5}]
     set track(sn) [expr {$ypair - 1.2}]
     set track(tail) [expr {$ypair - 1.9}]
-    set pitch 4.3
+    set pitch [expr {[lindex [dict get [sample sky130_fd_pr__pfet_01v8_lvt $pair] bbox] 2] - 0.53}]
     set half [expr {2 * $pitch + 0.265}]
     set nets {p n n p}
     for {set i 0} {$i < 4} {incr i} {
@@ -201,6 +205,25 @@ proc return_loop {} {
     via metal1 metal2 $center $drainp
     hwire metal2 $drainn 0.32 {*}$reach(drainn) $column(out)
     via metal1 metal2 $column(out) $drainn
+
+    # input filter resistors under the pair, left of the d1 line; fp and fn
+    # rise on metal3 to the gate straps, sensep and sensen on to the pins
+    set rfp [device rfp sky130_fd_pr__res_high_po_0p35 [expr {$center - 18.5}] 20 $filter]
+    set rfn [device rfn sky130_fd_pr__res_high_po_0p35 [expr {$center - 12.5}] 20 $filter]
+    set inputs {}
+    foreach resistor [list $rfp $rfn] input {sensep sensen} net {gatep gaten} {
+        lassign [dict get $resistor ends] outer inner
+        lassign [midpoint $inner] x y
+        via locali metal3 $x $y
+        vwire metal3 $x 0.4 $y [set $net]
+        via metal2 metal3 $x [set $net]
+        lappend reach($net) $x
+        lassign [midpoint $outer] x y
+        via locali metal3 $x $y
+        vwire metal3 $x 0.4 $y [expr {$height - 0.5}]
+        via metal2 metal3 $x [expr {$height - 0.5}]
+        lappend inputs $input $x
+    }
     hwire metal2 $gatep 0.32 {*}$reach(gatep)
     hwire metal2 $gaten 0.32 {*}$reach(gaten)
 
@@ -211,7 +234,7 @@ proc return_loop {} {
     set ybias [expr {$track(tail) - 8.5}]
     set mpb [device mpb sky130_fd_pr__pfet_01v8 [expr {$center + 2.5}] $ybias $bias]
     set mpt [device mpt sky130_fd_pr__pfet_01v8 [expr {$center + 12.8}] $ybias $bias]
-    set mb [device mb sky130_fd_pr__nfet_01v8 [expr {$center + 25.4}] $ybias \
+    set mb [device mb sky130_fd_pr__nfet_01v8 [expr {$center + $half + 6.1}] $ybias \
         {w 3 l 2 nf 1 botc 0 viagb 100}]
     set pbias [expr {$ybias + 1.5}]
     set tailb [expr {$ybias + 3.0}]
@@ -248,12 +271,12 @@ proc return_loop {} {
     # supplies on metal3: p rings down to vdd, p-substrate rings down to vss
     foreach {part x y rail} [list \
             $mpb [expr {[lindex [dict get $mpb guard] 0] + 1.0}] {} 4.0 \
-            $mpt [expr {[lindex [dict get $mpt guard] 2] - 1.0}] {} 4.0 \
+            $mpt [expr {[lindex [dict get $mpt guard] 2] - 2.0}] {} 4.0 \
             [lindex $row 0] [lindex [dict get [lindex $row 0] guard] 0] [expr {$ypair + 5.0}] 4.0 \
             [lindex $row 3] [lindex [dict get [lindex $row 3] guard] 2] [expr {$ypair + 5.0}] 4.0 \
             $r3 {} [lindex [dict get $r3 guard] 3] 1.0 \
             $r4 {} [lindex [dict get $r4 guard] 3] 1.0 \
-            $mb {} {} 1.0 $rsp {} {} 1.0 $rsn {} {} 1.0] {
+            $mb {} {} 1.0 $rsp {} {} 1.0 $rsn {} {} 1.0 $rfp {} {} 1.0 $rfn {} {} 1.0] {
         lassign [dict get $part guard] x1 y1 x2 y2
         if {$x eq {}} {set x [expr {($x1 + $x2) / 2.0}]}
         if {$y eq {}} {set y $y1}
@@ -263,9 +286,10 @@ proc return_loop {} {
     }
 
     # columns up to the pins, with a 2 um band below the top edge
+    foreach {name x} $inputs {
+        pin $name metal2 [expr {$x - 0.5}] [expr {$height - 1}] [expr {$x + 0.5}] $height
+    }
     set pins [list \
-        sensep [lindex $reach(gatep) 0] $gatep \
-        sensen [lindex $reach(gaten) 0] $gaten \
         iin $column(iin) $track(iin) \
         nbias [dict get $mb finger] [dict get $mb gate] \
         out $column(out) $track(out) \

@@ -64,14 +64,14 @@ proc pin_x {instance name} {
 set pitch 3
 set wide 0.5
 set band(vga) [expr {max($height(xvga1), $height(xvga2), $height(xsteer)) + 3}]
-set band(tia) [expr {max($band(vga) + 5 * $pitch, $height(xreturn) + 3)}]
-set band(top) [expr {$top + 3.5}]
+set band(tia) [expr {max($band(vga) + 6 * $pitch, $height(xreturn) + 3)}]
+set band(top) [expr {max($top + 3.5, $band(tia) + 3 * $pitch)}]
 set nets {
-    v1p    vga  0  {xvga1 outp xvga2 inp xsteer injp}
-    v1n    vga  1  {xvga1 outn xvga2 inn xsteer injn}
-    vop    vga  2  {xvga2 outp xsteer sensep}
-    von    vga  3  {xvga2 outn xsteer sensen}
-    g0     vga  4  {xvga2 g0 xsteer g0}
+    g1     vga  0  {xvga1 g1 xsteer g1}
+    v1p    vga  2  {xvga1 outp xvga2 inp xsteer injp}
+    v1n    vga  3  {xvga1 outn xvga2 inn xsteer injn}
+    vop    vga  4  {xvga2 outp xsteer sensep}
+    von    vga  5  {xvga2 outn xsteer sensen}
     iin    tia  0  {xtias iin xreturn iin}
     vt     tia  1  {xtias vt xreturn sensen xvga1 inn}
     vd     tia  2  {xtias vd xreturn sensep xvga1 inp}
@@ -80,8 +80,14 @@ set nets {
     fn     top  2  {xsteer fn xoffset fn}
     gate   top  3  {xsteer gate xoffset gate}
     refg   top  4  {xsteer refg xoffset refg}
+    g0     top  6  {xvga2 g0 xoffset g0}
 }
-set ports {iin g0 vop von nbias}
+
+# Both outputs of a stage start at the stage's outp column, so that every
+# riser crossing one output track crosses the other. The gain line starts
+# there too, so that it passes under both output risers of vga1.
+set starts {v1n {xvga1 outp} g1 {xvga1 outp} von {xvga2 outp}}
+set ports {iin g0 g1 vop von nbias}
 foreach {net level index pins} $nets {
     set track [expr {$band($level) + $index * $pitch}]
     set xs {}
@@ -91,7 +97,12 @@ foreach {net level index pins} $nets {
         via metal2 metal3 $px $track
         lappend xs $px
     }
-    hwire metal3 $track $wide {*}$xs
+    set ends $xs
+    if {[dict exists $starts $net]} {
+        lappend ends [pin_x {*}[dict get $starts $net]]
+    }
+    hwire metal3 $track $wide {*}$ends
+    set span($net) $ends
     if {$net in $ports} {
         set x1 [lindex $xs 0]
         set h [expr {$wide / 2}]
@@ -99,8 +110,30 @@ foreach {net level index pins} $nets {
     }
 }
 
+# The gain line runs lowest in the vga band, under every riser of the
+# stage outputs, and a vss track over it keeps it off v1p. The vss track
+# comes up from the rail in the gap after vga1.
+set shield [expr {$band(vga) + $pitch}]
+hwire metal3 $shield $wide {*}$span(g1)
+set x [expr {$origin(xvga2) - $gap / 2.0}]
+vwire metal2 $x $wide 1 $shield
+via metal1 metal2 $x 1
+via metal2 metal3 $x $shield
+
+# likewise a vss track under g0 keeps it off refg and gate, which drive the steering pair,
+# and it drops between the g0 and gate risers of the offset integrator, which run side by side
+set shield [expr {$band(top) + 5 * $pitch}]
+set drop [expr {$origin(xoffset) + 73.05}]
+hwire metal3 $shield $wide {*}$span(g0) $drop
+vwire metal2 $drop 0.2 12.5 $shield
+via metal2 metal3 $drop $shield
+set x [expr {$origin(xsteer) - $gap / 2.0}]
+vwire metal2 $x $wide 1 $shield
+via metal1 metal2 $x 1
+via metal2 metal3 $x $shield
+
 # pins of one block only, brought out on a short riser
-foreach {net instance} {g1 xvga1 ibias xbias} {
+foreach {net instance} {ibias xbias} {
     set px [pin_x $instance $net]
     set y $height($instance)
     pin $net metal2 [expr {$px - 0.5}] $y [expr {$px + 0.5}] [expr {$y + 2}]

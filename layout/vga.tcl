@@ -3,19 +3,16 @@ proc vga1 {} {
         load {l 6.1}
         pair {w 5 l 0.15 nf 5}
         tail {w 10.75 l 1}
-        fingers {always 8 switched 16 sink 32}
-        tail_switch {w 1 l 0.15}
+        fingers {always 8 switched 16}
+        steer {w 6 l 0.15 nf 4}
+        divert {w 6 l 0.15 nf 2}
         bleeder {l 13.1}
         bleeder_switch {w 5 l 0.15 nf 2}
         degeneration {l 1.14}
         segment {w 0.69 l 4.0}
         switch {w 5 l 0.15 nf 4}
-        source_cap {w 6 l 6}
+        source_cap {w 4.25 l 4.25}
         source_switch {w 5 l 0.15 nf 2}
-        inverter_n {w 0.42 l 0.15}
-        inverter_p {w 0.84 l 0.15}
-        cap {w 5 l 5}
-        capswitch {w 5 l 0.35 nf 3}
     }
 }
 
@@ -24,17 +21,16 @@ proc vga2 {} {
         load {l 6.46}
         pair {w 5 l 0.15 nf 5}
         tail {w 10.75 l 1}
-        fingers {always 10 switched 14 sink 28}
-        tail_switch {w 1 l 0.15}
+        fingers {always 10 switched 14}
+        steer {w 4 l 0.15 nf 4}
+        divert {w 6 l 0.15 nf 2}
         bleeder {l 16.2}
         bleeder_switch {w 5 l 0.15 nf 2}
         degeneration {l 1.07}
         segment {w 1.41 l 1.4}
         switch {w 5 l 0.15 nf 4}
-        source_cap {w 6 l 6}
+        source_cap {w 4.25 l 4.25}
         source_switch {w 5 l 0.15 nf 2}
-        inverter_n {w 0.42 l 0.15}
-        inverter_p {w 0.84 l 0.15}
     }
 }
 
@@ -42,7 +38,6 @@ namespace eval vga {
     variable nlvt sky130_fd_pr__nfet_01v8_lvt
     variable nfet sky130_fd_pr__nfet_01v8
     variable pfet sky130_fd_pr__pfet_01v8
-    variable plvt sky130_fd_pr__pfet_01v8_lvt
     variable wide sky130_fd_pr__res_high_po_1p41
     variable mim sky130_fd_pr__cap_mim_m3_1
 
@@ -50,14 +45,11 @@ namespace eval vga {
     variable vss_x 0.8
     variable vdd_x 2.3
     variable margin 3.3
-}
 
-# a device's shapes relative to its corner, from a copy drawn and removed again
-proc vga::sample {model params} {
-    set shapes [device probe $model 0 0 $params]
-    select cell probe
-    delete
-    return $shapes
+    # steering drive, the same minimum gates in both stages
+    variable inverter {n {w 0.42 l 0.15} p {w 0.84 l 0.15}}
+    variable delay {n {w 0.42 l 0.5} p {w 0.84 l 0.5}}
+    variable nand {n {w 2 l 0.15} p {w 2 l 0.15}}
 }
 
 # width and height of a device
@@ -95,16 +87,22 @@ proc vga::ring_tie {y x1 x2} {
 # Metal1 bars along both gate contact rows. Below l = 0.26 the generator
 # contacts alternate fingers at the bottom and the top, so the bars are
 # also joined by a post between the ring and the first stripe, clear of
-# the via pads on that stripe.
-proc vga::gates {mos l} {
+# the via pads on that stripe. A mirrored device has its post after the
+# last stripe, so that both halves of the stage stay mirror images. A
+# caller that joins the bars some other way passes linked 0.
+proc vga::gates {mos l {linked 1}} {
     set fingers [dict get $mos finger]
     set x1 [expr {[lindex $fingers 0] - 0.1}]
     set x2 [expr {[lindex $fingers end] + 0.1}]
     lassign [dict get $mos gate] bottom top
-    if {$l < 0.26 && [llength $fingers] > 1} {
-        set post [expr {[lindex [dict get $mos source] 0] - 0.3}]
-        set x1 [expr {$post - 0.14}]
-        rect metal1 $x1 [expr {$bottom - 0.115}] $post [expr {$top + 0.115}]
+    if {$linked && $l < 0.26 && [llength $fingers] > 1} {
+        set post [post $mos]
+        if {[dict get $mos flip]} {
+            set x2 [expr {$post + 0.07}]
+        } else {
+            set x1 [expr {$post - 0.07}]
+        }
+        vwire metal1 $post 0.14 [expr {$bottom - 0.045}] [expr {$top + 0.045}]
     }
     rect metal1 $x1 [expr {$bottom - 0.115}] $x2 [expr {$bottom + 0.115}]
     rect metal1 $x1 [expr {$top - 0.115}] $x2 [expr {$top + 0.115}]
@@ -126,6 +124,24 @@ proc vga::carry {mos side} {
     return $x
 }
 
+# x of the gate post, after the last stripe on a mirrored device
+proc vga::post {mos} {
+    set source [dict get $mos source]
+    if {[dict get $mos flip]} {
+        return [expr {[lindex $source end] + 0.37}]
+    }
+    return [expr {[lindex $source 0] - 0.37}]
+}
+
+# The gate post of a device with alternating contacts, carried up through
+# the top of the ring; returns the x and y of a via above the device.
+proc vga::lift {mos} {
+    set x [post $mos]
+    set y [expr {[lindex [dict get $mos bbox] 3] + 0.35}]
+    vwire metal1 $x 0.14 [lindex [dict get $mos gate] end] $y
+    return [list $x $y]
+}
+
 # stripes down into the bottom ring
 proc vga::grounded {mos stripes} {
     set ring [lindex [dict get $mos guard] 1]
@@ -135,50 +151,182 @@ proc vga::grounded {mos stripes} {
     }
 }
 
+# stripes up into the top ring
+proc vga::raised {mos stripes} {
+    set ring [lindex [dict get $mos guard] 3]
+    set top [lindex [dict get $mos stripe] 1]
+    foreach x $stripes {
+        rect metal1 [expr {$x - 0.115}] [expr {$top - 0.1}] [expr {$x + 0.115}] $ring
+    }
+}
+
+# middle of a device's stripes
+proc vga::waist {mos} {
+    return [expr {[tcl::mathop::+ {*}[dict get $mos stripe]] / 2.0}]
+}
+
+# One gate of the steering drive, an nmos with its gate contact on top and
+# a pmos above it with its gate contact underneath, the two contacts joined
+# across the channel. The gate is also taken left along the nmos contact
+# row to x, the shared ring side with the column before, and up to y,
+# where a via stack lifts it to the given metal.
+proc vga::column {name x n_y p_y sizes input y layer} {
+    variable nfet
+    variable pfet
+    set n [device xmn$name $nfet $x $n_y [dict merge [dict get $sizes n] {botc 0 viagb 100}]]
+    set p [device xmp$name $pfet $x $p_y [dict merge [dict get $sizes p] {topc 0 viagt 100}]]
+    set finger [dict get $n finger]
+    vwire metal1 $finger 0.23 [dict get $n gate] [dict get $p gate]
+    hwire metal1 [dict get $n gate] 0.23 $input $finger
+    vwire metal1 $input 0.23 [dict get $n gate] $y
+    via metal1 $layer $input $y
+    return [dict create n $n p $p]
+}
+
+# drain stripe to a metal2 riser that ends at y
+proc vga::tap {mos y} {
+    set x [dict get $mos drain]
+    set stripe [waist $mos]
+    via metal1 metal2 $x $stripe
+    vwire metal2 $x 0.3 $stripe $y
+    return $x
+}
+
+# Steering drive, in two blocks beside the lower tail row. The left block
+# holds the pin inverter, the second inverter and the two slow inverters,
+# the right block the two nand gates. The four nets between them cross the
+# tail rows on metal4, one track each. The nand outputs rise at the given
+# x, where the switch gates on the right come down. Returns the x and y of
+# the gain riser on the left, and the y where the outputs rise.
+proc vga::drive {left right n_y p_y tracks lifts width} {
+    variable inverter
+    variable delay
+    variable nand
+    variable vdd_x
+    # a track for each inverter output, in the order drawn
+    lassign $tracks t_b t_c t_d t_bd
+    lassign [measure sky130_fd_pr__nfet_01v8 [dict merge [dict get $inverter n] {botc 0}]] fast_width
+    lassign [measure sky130_fd_pr__nfet_01v8 [dict merge [dict get $delay n] {botc 0}]] slow_width
+    lassign [measure sky130_fd_pr__nfet_01v8 [dict merge [dict get $nand n] {botc 0}]] nand_width
+
+    # inverters, from the outside in
+    set riser [expr {$left - 0.2}]
+    set a [column ia $left $n_y $p_y $inverter $riser $t_bd metal3]
+    set x [expr {$left + $fast_width - 0.53}]
+    set b [column ib $x $n_y $p_y $inverter [expr {$x + 0.265}] $t_b metal4]
+    set x [expr {$x + $fast_width - 0.53}]
+    set slow [expr {$x + 0.265}]
+    set d1 [column id1 $x $n_y $p_y $delay $slow $t_b metal4]
+    set x [expr {$x + $slow_width - 0.53}]
+    set last [expr {$x + 0.265}]
+    set d2 [column id2 $x $n_y $p_y $delay $last $t_d metal4]
+    set left_end [expr {$x + $slow_width}]
+    foreach column [list $a $b $d1 $d2] out [list $t_b $t_c $t_d $t_bd] {
+        set n [dict get $column n]
+        set p [dict get $column p]
+        grounded $n [dict get $n source]
+        raised $p [dict get $p source]
+        set x [tap $n $out]
+        tap $p $out
+        via metal2 metal4 $x $out
+        lappend outputs $x
+    }
+    hwire metal3 $t_b 0.5 [lindex $outputs 0] $slow
+    hwire metal3 $t_d 0.5 [lindex $outputs 2] $last
+
+    # nand gates, the one for high next to the tail row
+    set inputs [list [expr {$right - 0.2}]]
+    set h1 [column nh1 $right $n_y $p_y $nand [lindex $inputs 0] $t_b metal4]
+    set x [expr {$right + $nand_width - 0.53}]
+    lappend inputs [expr {$x + 0.265}]
+    set h2 [column nh2 $x $n_y $p_y $nand [lindex $inputs 1] $t_bd metal4]
+    set x [expr {$x + $nand_width - 0.53}]
+    lappend inputs [expr {$x + 0.265}]
+    set l1 [column nl1 $x $n_y $p_y $nand [lindex $inputs 2] $t_c metal4]
+    set x [expr {$x + $nand_width - 0.53}]
+    lappend inputs [expr {$x + 0.265}]
+    set l2 [column nl2 $x $n_y $p_y $nand [lindex $inputs 3] $t_d metal4]
+    set inputs [list [lindex $inputs 0] [lindex $inputs 2] [lindex $inputs 3] [lindex $inputs 1]]
+    set join [expr {$p_y - 0.3}]
+    foreach first [list $h1 $l1] second [list $h2 $l2] lift $lifts {
+        set n1 [dict get $first n]
+        set n2 [dict get $second n]
+        set p1 [dict get $first p]
+        set p2 [dict get $second p]
+
+        # series pair, its middle node across the shared ring side
+        hwire metal1 [waist $n1] 0.23 [dict get $n1 drain] [dict get $n2 source]
+        grounded $n2 [dict get $n2 drain]
+
+        # parallel pair, outputs joined the same way
+        hwire metal1 [waist $p1] 0.23 [dict get $p1 drain] [dict get $p2 source]
+        raised $p1 [dict get $p1 source]
+        raised $p2 [dict get $p2 drain]
+
+        # output joined under the pmos row and lifted where the switch gate rises
+        set x [dict get $n1 source]
+        via metal1 metal2 $x [waist $n1]
+        vwire metal2 $x 0.3 [waist $n1] $join
+        set drain [tap $p1 $join]
+        hwire metal2 $join 0.4 $lift $drain
+        via metal2 metal3 $lift $join
+    }
+
+    # metal4 tracks across the tail rows
+    foreach track [list $t_b $t_c $t_d $t_bd] from $outputs to $inputs {
+        hwire metal4 $track 0.4 $from $to
+    }
+
+    # supplies, vss bars on the nmos rings and vdd bars on the pmos rings
+    set n_ring [lindex [dict get $a n guard] 1]
+    ring_tie $n_ring 0.3 $left_end
+    ring_tie $n_ring $right [expr {$width - 0.3}]
+    foreach column [list $a $h1] from [list $vdd_x $right] to [list $left_end [expr {$width - $vdd_x}]] {
+        set ring [lindex [dict get $column p guard] 3]
+        hwire metal1 $ring 0.23 $from $to
+    }
+    via metal1 metal3 $vdd_x [lindex [dict get $a p guard] 3]
+    via metal1 metal3 [expr {$width - $vdd_x}] [lindex [dict get $h1 p guard] 3]
+    return [list $riser $t_bd $join]
+}
+
 proc vga::stage {name gain sizes} {
     variable nlvt
     variable nfet
-    variable pfet
-    variable plvt
     variable wide
     variable mim
     variable vss_x
     variable vdd_x
     variable margin
     variable trunks
+    variable inverter
+    variable delay
+    variable nand
     load $name
 
     # every nmos and resistor ring gets vias on its bottom side
-    foreach part {load pair tail tail_switch bleeder bleeder_switch degeneration segment switch
-                  source_switch inverter_n inverter_p} {
+    foreach part {load pair tail steer divert bleeder bleeder_switch degeneration segment switch source_switch} {
         set $part [dict merge [dict get $sizes $part] {viagb 100}]
     }
     set segment_model [poly [dict get $segment w]]
 
-    # Tail rows, left half from the outside in: sink, always-on tail,
-    # switched tail, and sn mirrors sp. Every run is an even number of
+    # Tail rows, half a row each side of the middle, the steered tail
+    # outside and the source tail inside. Every run is an even number of
     # fingers, so that neighbouring runs meet on a source stripe.
     set always [dict get $sizes fingers always]
     set switched [dict get $sizes fingers switched]
-    set sink [dict get $sizes fingers sink]
-    set side_row [expr {($always + $switched) / 2}]
-    set sink_first [expr {2 * int(ceil($sink / 8.0))}]
-    set first [expr {min($switched, $side_row)}]
-    set plan [list \
-        [list $sink_first [expr {$side_row - $first}] $first] \
-        [list [expr {$sink / 2 - $sink_first}] [expr {$always - $side_row + $first}] [expr {$switched - $first}]]]
-    set tail_width 0
+    set half [expr {($always + $switched) / 2}]
+    set inside [expr {2 * int(ceil($always / 4.0))}]
+    set plan [list [list [expr {$half - $inside}] $inside] \
+        [list [expr {$half - $always + $inside}] [expr {$always - $inside}]]]
     foreach counts $plan {
         foreach n $counts {
             if {$n < 0 || $n % 2} {
-                error "$name: tail fingers $always $switched $sink do not split into even runs"
+                error "$name: tail fingers $always $switched do not split into even runs"
             }
         }
-        set nf [expr {2 * [tcl::mathop::+ {*}$counts]}]
-        lassign [measure $nfet [dict merge $tail [list nf $nf]]] row_width tail_height
-        lappend row_widths $row_width
-        set tail_width [expr {max($tail_width, $row_width)}]
     }
+    lassign [measure $nfet [dict merge $tail [list nf [expr {2 * $half}]]]] row_width tail_height
     lassign [measure $nlvt $pair] pair_width pair_height
     lassign [measure $wide $load] load_width load_height
     lassign [measure $wide $bleeder] bleeder_width bleeder_height
@@ -187,42 +335,65 @@ proc vga::stage {name gain sizes} {
     lassign [measure $nlvt $switch] switch_width switch_height
     lassign [measure $wide $degeneration] degeneration_width degeneration_height
     lassign [measure $nlvt $source_switch] source_switch_width source_switch_height
-    lassign [measure $mim [dict get $sizes source_cap]] source_cap_width source_cap_height
-    lassign [measure $nfet $tail_switch] tail_switch_width
-    lassign [measure $nfet $inverter_n] inverter_width
+    lassign [measure $mim [dict get $sizes source_cap]] unit_width unit_height
+    lassign [measure $nlvt $steer] steer_width steer_height
+    lassign [measure $nlvt $divert] divert_width divert_height
+    lassign [measure $nfet [dict merge [dict get $inverter n] {botc 0}]] fast_width
+    lassign [measure $nfet [dict merge [dict get $delay n] {botc 0}]] slow_width
+    lassign [measure $nfet [dict merge [dict get $nand n] {botc 0}]] nand_width nand_height
     set bleeder_end [lindex [midpoint [lindex [dict get [sample $wide $bleeder] ends] 0]] 1]
     set pair_stripe [lindex [dict get [sample $nlvt $pair] stripe] 0]
-    set tail_drain [lindex [dict get [sample $nfet $tail_switch] drain] 0]
+
+    # Side lanes outside the tail rows, from the edge in: the gain riser,
+    # the bleed column, then the steering switches above the inverter block.
+    # Switches of one height share a ring side.
+    set riser_x [expr {$margin + 0.25}]
+    set bleed_x [expr {$margin + 1.05}]
+    set divert_x [expr {$margin + 1.6}]
+    set shared [expr {$divert_height == $steer_height ? 0.53 : -0.4}]
+    set steer_x [expr {$divert_x + $divert_width - $shared}]
+    set block_left [expr {$riser_x + 0.2}]
+    set block_end [expr {$block_left + 2 * $fast_width + 2 * $slow_width - 1.59}]
+    set side [expr {max($steer_x + $steer_width, $block_end) + 1.2}]
 
     # floor plan, columns
-    set width [expr {2 * $margin + $tail_width}]
-    set middle [expr {$width / 2.0}]
-    set trunks [list $vss_x [expr {$width - $vss_x}]]
     set pair_gap 0.6
     set pair_row [expr {8 * $pair_width + 7 * $pair_gap}]
-    set pair_x [expr {$middle - $pair_row / 2}]
+    set pair_x [expr {max($side + $row_width / 2 - $pair_row / 2, \
+        $margin + $bleeder_switch_width + 0.8 + $bleeder_width + $pair_gap)}]
+    set width [expr {2 * $pair_x + $pair_row}]
+    set middle [expr {$width / 2.0}]
+    set trunks [list $vss_x [expr {$width - $vss_x}]]
+    set tail_x [expr {$middle - $row_width / 2}]
+    set tp_x [expr {$tail_x - 0.6}]
     set output_x [expr {$pair_x - $pair_gap - $bleeder_width / 2}]
     set input_x [expr {$output_x + $load_width / 2 + 2.1}]
-    set bleed_x [expr {$margin + $bleeder_switch_width / 2}]
+
+    # source capacitor units side by side, a metal4 track above and below
+    set unit_gap 1.2
+    set source_cap_width [expr {2 * $unit_width + $unit_gap}]
+    set source_cap_height [expr {$unit_height + 1.5}]
     set cap_x [expr {$middle - $source_cap_width / 2}]
     set plate_gap 3.2
     set plate_x [expr {$cap_x - $plate_gap / 2}]
     set source_switch_x [expr {$cap_x - $plate_gap - $source_switch_width}]
     set degeneration_x [expr {$source_switch_x - 0.5 - $degeneration_width}]
     set source_x [expr {$degeneration_x + $degeneration_width / 2}]
-    set gain_x [expr {$source_switch_x + $source_switch_width + 0.45}]
-    set bias_x [expr {$width - ($source_x + $input_x) / 2}]
-    set inverter_x [expr {$output_x + $load_width / 2 + 1.5}]
-    if {$output_x - $bleeder_width / 2 - $bleed_x - $bleeder_switch_width / 2 < 0.8} {
-        error "$name: no room for the bleeder column"
-    }
+
+    # The sp and sn risers climb over the outer pair devices, both A
+    # devices with outn drains, so nbias climbs over a B device to load
+    # outp alike.
+    set bias_x [expr {$width - $pair_x - 1.5 * $pair_width - $pair_gap}]
+
 
     # floor plan, rows
     set tail_y 6
-    set tail_top [expr {$tail_y + 2 * $tail_height + 1}]
+    set upper_y [expr {$tail_y + $tail_height + 1}]
+    set tail_top [expr {$upper_y + $tail_height}]
     set gain_track [expr {$tail_top + 0.6}]
-    set inverted_track [expr {$tail_top + 1.4}]
-    set switch_y [expr {$tail_top + 2}]
+    set high_track [expr {$tail_top + 1.4}]
+    set low_track [expr {$tail_top + 2.2}]
+    set switch_y [expr {$tail_top + 2.8}]
     set switch_top [expr {$switch_y + max($switch_height, $segment_height)}]
     set degeneration_y [expr {$switch_top + 1}]
     set degeneration_top [expr {$degeneration_y + max($degeneration_height, $source_switch_height, $source_cap_height)}]
@@ -262,123 +433,143 @@ proc vga::stage {name gain sizes} {
         via metal1 metal3 $x 4
     }
 
-    # tail gate switches, right of the middle
-    set tail_gate_x [expr {$bias_x - $tail_drain}]
-    set mtg [device xmtg $nfet $tail_gate_x $switch_y [dict merge $tail_switch {topc 0}]]
-    set mto [device xmto $nfet [expr {$tail_gate_x + $tail_switch_width + 1}] $switch_y [dict merge $tail_switch {botc 0}]]
-    set tailg_x [expr {$tail_gate_x + $tail_switch_width + 0.5}]
-    lassign [dict get $mtg stripe] bottom top
-    lassign [dict get $mto stripe] lower upper
-    set tailg_y [expr {(max($bottom, $lower) + min($top, $upper)) / 2}]
-    strap [list [dict get $mtg source] [dict get $mto source]] $tailg_y $tailg_x
-    grounded $mto [dict get $mto drain]
-
-    # nbias taken off above the stripe, clear of the tailg strap
-    set nbias_y [expr {$top + 0.26}]
-    rect metal1 [expr {$bias_x - 0.115}] $top [expr {$bias_x + 0.115}] [expr {$nbias_y + 0.16}]
-    via metal1 metal3 $bias_x $nbias_y
-
-    # their gates down to the gain tracks
-    set mtg_gate [carry $mtg left]
-    set y [dict get $mtg gate]
-    via metal1 metal3 $mtg_gate $y
-    vwire metal3 $mtg_gate 0.5 $gain_track $y
-    set mto_gate [carry $mto right]
-    set y [dict get $mto gate]
-    via metal1 metal2 $mto_gate $y
-    vwire metal2 $mto_gate 0.4 $inverted_track $y
-
-    # tail rows, one device each
+    # Tail rows, one device each, all gates on nbias. Straps low on the
+    # stripes, from the bottom: sources, steered drains, source drains,
+    # and beside the upper row the bleed side of the steering switches.
+    set strap_rise {0.6 1.4 2.2 3.0}
     foreach counts $plan row {0 1} {
-        set nets {}
-        set gates {}
-        foreach count $counts net {bleed sp sp} gate {nbias nbias tailg} {
-            lappend nets {*}[lrepeat $count $net]
-            lappend gates {*}[lrepeat $count $gate]
-        }
-        set nets [concat $nets [lreverse [string map {sp sn} $nets]]]
-        set gates [concat $gates [lreverse $gates]]
-
+        set nets [concat [lrepeat [lindex $counts 0] tp] [lrepeat [lindex $counts 1] sp]]
+        set nets [concat $nets [lreverse [string map {tp tn sp sn} $nets]]]
         set y [expr {$tail_y + $row * ($tail_height + 1)}]
-        set x [expr {$middle - [lindex $row_widths $row] / 2}]
-        set mos [device xmt_$row $nfet $x $y [dict merge $tail [list nf [llength $nets]]]]
-        lassign [dict get $mos stripe] stripe_bottom stripe_top
+        set mos [device xmt_$row $nfet $tail_x $y [dict merge $tail [list nf [llength $nets]]]]
+        set stripe_bottom [lindex [dict get $mos stripe] 0]
         lassign [dict get $mos gate] gate_bottom gate_top
         set fingers [dict get $mos finger]
-        set drain_y [expr {$stripe_top - 0.6}]
-        strap [dict get $mos source] [expr {$stripe_bottom + 0.6}] $trunks
-
-        # gate bars, one per run of a gate net
-        set start 0
-        for {set i 1} {$i <= [llength $fingers]} {incr i} {
-            if {$i == [llength $fingers] || [lindex $gates $i] ne [lindex $gates $start]} {
-                set x1 [expr {[lindex $fingers $start] - 0.1}]
-                set x2 [expr {[lindex $fingers [expr {$i - 1}]] + 0.1}]
-                foreach y [list $gate_bottom $gate_top] {
-                    rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
-                }
-                set start $i
-            }
+        foreach key {source steered sourced spill} rise $strap_rise {
+            set level($key) [expr {$stripe_bottom + $rise}]
         }
-        array unset on
-        foreach x $fingers gate $gates {
-            lappend on($gate) $x
+        strap [dict get $mos source] $level(source) $trunks
+        foreach y [list $gate_bottom $gate_top] {
+            hwire metal1 $y 0.23 [expr {[lindex $fingers 0] - 0.015}] [expr {[lindex $fingers end] + 0.015}]
         }
-        strap $on(nbias) $gate_top $bias_x
-        strap $on(tailg) $gate_bottom $tailg_x
+        strap $fingers $gate_top $bias_x
 
-        # drains, one strap per run of a net
-        set runs {}
+        array unset drains
         set i 0
         foreach x [dict get $mos drain] {
-            set net [lindex $nets [expr {2 * $i}]]
-            if {[llength $runs] && [lindex $runs end-1] eq $net} {
-                lset runs end [concat [lindex $runs end] $x]
-            } else {
-                lappend runs $net $x
-            }
+            lappend drains([lindex $nets [expr {2 * $i}]]) $x
             incr i
         }
-        set sink_drains {}
-        foreach {net xs} $runs {
-            switch $net {
-                sp {set reach $source_x}
-                sn {set reach [expr {$width - $source_x}]}
-                bleed {
-                    set reach [expr {[lindex $xs 0] < $middle ? $bleed_x : $width - $bleed_x}]
-                    lappend sink_drains {*}$xs
-                }
-            }
-            strap $xs $drain_y $reach
-        }
-
-        # the two sink halves joined inside the lower row
-        if {$row == 0} {
-            strap $sink_drains [expr {($stripe_bottom + $stripe_top) / 2}]
-        }
+        set rows($row) [dict create mos $mos level [array get level] gate $gate_top \
+            tp $drains(tp) sp $drains(sp) sn $drains(sn) tn $drains(tn)]
         ring_tie [lindex [dict get $mos guard] 1] 0.3 [expr {$width - 0.3}]
-        lappend drains $drain_y
-        lappend bias_rows $gate_top
-        lappend tailg_rows $gate_bottom
+    }
+    array set lower [dict get $rows(0) level]
+    array set upper [dict get $rows(1) level]
+
+    # Steering switches beside the upper row, into the sources at the gain
+    # pin high and into the bleed node at low. The left ones are mirrored,
+    # so that their gate posts and lifts mirror those on the right.
+    foreach side {1 -1} suffix {p n} tail {tp tn} source {sp sn} {
+        set mirror [expr {$side > 0 ? 0 : $width}]
+        set flip [expr {$side < 0}]
+        set x [expr {$mirror + $side * $divert_x - $flip * $divert_width}]
+        set ml [device xml$suffix $nlvt $x $upper_y [dict merge $divert [list flip [expr {!$flip}]]]]
+        set x [expr {$mirror + $side * $steer_x - $flip * $steer_width}]
+        set ms [device xms$suffix $nlvt $x $upper_y [dict merge $steer [list flip [expr {!$flip}]]]]
+        gates $ml [dict get $divert l]
+        gates $ms [dict get $steer l]
+        set column [expr {$mirror + $side * $tp_x}]
+
+        # steered drains, both rows joined by a metal3 column
+        strap [concat [dict get $ml drain] [dict get $ms drain] [dict get $rows(1) $tail]] $upper(steered)
+        strap [dict get $rows(0) $tail] $lower(steered) $column
+        vwire metal3 $column 0.5 $lower(steered) $upper(steered)
+        via metal2 metal3 $column $lower(steered)
+        via metal2 metal3 $column $upper(steered)
+
+        # source side of the switch with the source tail drains
+        strap [concat [dict get $ms source] [dict get $rows(1) $source]] $upper(sourced) \
+            [expr {$mirror + $side * $source_x}]
+        strap [dict get $rows(0) $source] $lower(sourced) [expr {$mirror + $side * $source_x}]
+
+        # bleed side, out to the bleed column and across on metal4
+        set x [expr {$mirror + $side * $bleed_x}]
+        strap [dict get $ml source] $upper(spill) $x
+        via metal2 metal4 $x $upper(spill)
+        set spill($suffix) $x
+
+        # gates lifted above the switches
+        set lifted($suffix) [list [lift $ms] [lift $ml]]
+    }
+    hwire metal4 $upper(spill) 0.5 $spill(p) $spill(n)
+
+    # steering drive beside the lower row, between its source strap and the upper row's ring bar
+    set n_y [expr {$lower(source) - 0.4}]
+    set p_top [expr {$upper_y - 0.4}]
+    lassign [measure $nfet [dict merge [dict get $nand p] {topc 0}]] - p_height
+    set p_y [expr {$p_top - $p_height}]
+    set channel [expr {$n_y + $nand_height + 0.55}]
+    set tracks [list $channel [expr {$channel + 0.8}] [expr {$channel + 1.6}] [expr {$channel + 2.4}]]
+    if {[lindex $tracks end] + 0.55 > $p_y} {
+        error "$name: no room for the drive channel"
+    }
+    set right [expr {$width - $tp_x + 1.2}]
+    set lifts [list [lindex $lifted(n) 0 0] [lindex $lifted(n) 1 0]]
+    lassign [drive $block_left $right $n_y $p_y $tracks $lifts $width] riser_x riser_y join
+
+    # The gain riser on the left has an open twin on the right, the same
+    # length beside the same switches, so that the gain line loads both
+    # halves alike.
+    foreach x [list $riser_x [expr {$width - $riser_x}]] {
+        vwire metal3 $x 0.4 $riser_y $gain_track
+        via metal2 metal3 $x $gain_track
     }
 
-    # tailg riser
-    vwire metal3 $tailg_x 0.5 [lindex $tailg_rows 0] $tailg_y
-    foreach y [concat $tailg_rows $tailg_y] {
-        via metal2 metal3 $tailg_x $y
+    # Switch gates up to the high and low tracks. On the right the drive
+    # outputs come up over the switches to meet them, and the lifts on the
+    # left reach down as far, open at the bottom, to load tp and sp alike.
+    foreach suffix {p n} {
+        lassign $lifted($suffix) steer_gate divert_gate
+        foreach point [list $steer_gate $divert_gate] track [list $high_track $low_track] {
+            lassign $point x y
+            via metal1 metal3 $x $y
+            vwire metal3 $x 0.4 $y $track
+            via metal2 metal3 $x $track
+        }
     }
+    foreach point [concat $lifted(p) $lifted(n)] {
+        lassign $point x y
+        vwire metal3 $x 0.4 $join $y
+    }
+    set high_ends [list [lindex $lifted(p) 0 0] [lindex $lifted(n) 0 0]]
 
     # degeneration switch and segment
     set switch_x [expr {$middle - $switch_width / 2}]
     set msw [device xmsw $nlvt $switch_x $switch_y $switch]
     set rsw [device xrsw $segment_model [expr {$switch_x - 1 - $segment_width}] $switch_y $segment]
     ring_tie [lindex [dict get $msw guard] 1] 0.3 [expr {$width - 0.3}]
-    gates $msw [dict get $switch l]
-    set x [carry $msw left]
-    set y [lindex [dict get $msw gate] 0]
-    via metal1 metal3 $x $y
-    vwire metal3 $x 0.5 $gain_track $y
-    via metal2 metal3 $x $gain_track
+
+    # The switch gate bars are joined by a metal3 drop over the second
+    # finger down to the gain track, which crosses dp and dn once each. A
+    # post beside the first stripe would couple g1 to dp alone.
+    gates $msw [dict get $switch l] 0
+    set drop [lindex [dict get $msw finger] 1]
+    lassign [dict get $msw gate] bottom top
+    set bar_low [expr {$bottom - 0.045}]
+    set bar_high [expr {$top + 0.045}]
+    via metal1 metal3 $drop $bar_low
+    via metal1 metal3 $drop $bar_high
+    vwire metal3 $drop 0.3 $gain_track $bar_high
+    via metal2 metal3 $drop $gain_track
+
+    # Vss shield on metal2 over the switch row's ring bar, between the gate
+    # tracks and the dp strap, which runs much lower in the switch than dn.
+    set shield [expr {$switch_y + 0.2}]
+    rect metal2 $margin [expr {$shield - 0.2}] [expr {$width - $margin}] [expr {$shield + 0.2}]
+    foreach x [list [expr {$margin + 0.5}] $middle [expr {$width - $margin - 0.5}]] {
+        via metal1 metal2 $x $shield
+    }
     lassign [dict get $rsw ends] low high
     lassign [midpoint $low] segment_mid dp_y
     set dn_end [lindex [midpoint $high] 1]
@@ -395,9 +586,11 @@ proc vga::stage {name gain sizes} {
     set mcsp [device xmcsp $nlvt $source_switch_x $degeneration_y $source_switch]
     set mcsn [device xmcsn $nlvt [expr {$width - $source_switch_x - $source_switch_width}] $degeneration_y \
         [dict merge $source_switch {flip 1}]]
-    set cap_y [expr {$degeneration_y + ($degeneration_top - $degeneration_y - $source_cap_height) / 2}]
-    set xcs [device xcs $mim $cap_x $cap_y [dict get $sizes source_cap]]
-    set plate_y [lindex [midpoint [lindex [dict get $xcs top] 0]] 1]
+    set cap_y [expr {$degeneration_y + ($degeneration_top - $degeneration_y - $unit_height) / 2}]
+    set xcsa [device xcsa $mim $cap_x $cap_y [dict get $sizes source_cap]]
+    set xcsb [device xcsb $mim [expr {$cap_x + $unit_width + $unit_gap}] $cap_y \
+        [dict merge [dict get $sizes source_cap] {flip 1}]]
+    set plate_y [lindex [midpoint [lindex [dict get $xcsa top] 0]] 1]
     foreach r [list $rdp $rdn] mos [list $mcsp $mcsn] x [list $source_x [expr {$width - $source_x}]] \
         d [list $dp_y $dn_y] plate [list $plate_x [expr {$width - $plate_x}]] {
         lassign [midpoint [lindex [dict get $r ends] 1]] end_x end_y
@@ -410,23 +603,33 @@ proc vga::stage {name gain sizes} {
         vwire metal2 $x 0.4 $d $end_y
     }
 
-    # top plate on metal4 from the left, bottom plate on metal3 from the
-    # right, so that no other wire crosses the capacitor
-    via metal2 metal4 $plate_x $plate_y
-    lassign [lindex [dict get $xcs top] 0] x1
-    rect metal4 [expr {$plate_x - 0.3}] [expr {$plate_y - 0.3}] [expr {$x1 + 0.5}] [expr {$plate_y + 0.3}]
-    set x [expr {$width - $plate_x}]
-    via metal2 metal3 $x $plate_y
-    lassign [dict get $xcs bbox] x1 y1 x2
-    rect metal3 [expr {$x2 - 0.5}] [expr {$plate_y - 0.3}] [expr {$x + 0.25}] [expr {$plate_y + 0.3}]
+    # Each switch meets the top plate of the unit on its side. The bottom
+    # plates face each other in the middle, and each goes on metal4 to the
+    # other unit's top plate, csn over the units and csp under them. Each
+    # net is then the other one turned through 180 degrees, which keeps
+    # their loads equal.
+    lassign [lindex [dict get $xcsa top] 0] a_x1 - a_x2
+    lassign [lindex [dict get $xcsb top] 0] b_x1 - b_x2
+    foreach x [list $plate_x [expr {$width - $plate_x}]] end [list [expr {$a_x1 + 0.3}] [expr {$b_x2 - 0.3}]] {
+        via metal2 metal4 $x $plate_y
+        hwire metal4 $plate_y 0.6 $x $end
+    }
+    foreach unit [list $xcsa $xcsb] y [list [expr {$cap_y + $unit_height + 0.5}] [expr {$cap_y - 0.5}]] \
+        end [list [expr {$b_x1 + 0.3}] [expr {$a_x2 - 0.3}]] {
+        lassign [midpoint [lindex [dict get $unit bottom] 0]] x
+        vwire metal4 $x 0.48 $plate_y $y
+        hwire metal4 $y 0.5 $x $end
+        vwire metal4 $end 0.5 $y $plate_y
+    }
 
-    # source switch gates, the left one on the gain trunk
+    # source switch gates, both down to the gain track
     set y [lindex [dict get $mcsp gate] 0]
-    via metal1 metal3 [carry $mcsp right] $y
-    set x [carry $mcsn left]
-    via metal1 metal3 $x $y
-    vwire metal3 $x 0.5 $gain_track $y
-    via metal2 metal3 $x $gain_track
+    foreach mos [list $mcsp $mcsn] side {right left} {
+        set x [carry $mos $side]
+        via metal1 metal3 $x $y
+        vwire metal3 $x 0.5 $gain_track $y
+        via metal2 metal3 $x $gain_track
+    }
 
     # the row bar, tied down to the switch row bar left of the degeneration
     set ring [lindex [dict get $rdp guard] 1]
@@ -462,20 +665,20 @@ proc vga::stage {name gain sizes} {
     strap $gate_b $inn_y [expr {$width - $input_x}]
     set ring [lindex [dict get $mos guard] 1]
     ring_tie $ring 0.3 [expr {$width - 0.3}]
-    strap $sp $sp_y
-    strap $sn $sn_y
+    strap $sp $sp_y $source_x
+    strap $sn $sn_y [expr {$width - $source_x}]
     strap $outp $outp_y $output_x
     strap $outn $outn_y [expr {$width - $output_x}]
 
     # sp and sn from the tail drains up past the degeneration to the pair
     foreach x [list $source_x [expr {$width - $source_x}]] y [list $sp_y $sn_y] {
-        rect metal3 [expr {$x - 0.25}] [expr {[lindex $drains 0] - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-        foreach drain [concat $drains $y] {
-            via metal2 metal3 $x $drain
+        vwire metal3 $x 0.5 $lower(sourced) $y
+        foreach y [list $lower(sourced) $upper(sourced) $y] {
+            via metal2 metal3 $x $y
         }
     }
 
-    # bleeders, bp kept short on the bottom end, bleed down to the sink drains
+    # bleeders, bp kept short on the bottom end, bleed down to the steering switches
     foreach side {1 -1} suffix {p n} output [list $outp_y $outn_y] {
         set mirror [expr {$side > 0 ? 0 : $width}]
         set flip [expr {$side < 0}]
@@ -489,15 +692,13 @@ proc vga::stage {name gain sizes} {
         set y [expr {[lindex [dict get $mb stripe] 1] - 0.6}]
         set x [expr {$mirror + $side * $bleed_x}]
         strap [dict get $mb source] $y $x
-        rect metal3 [expr {$x - 0.25}] [expr {[lindex $drains 0] - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-        foreach drain [concat $drains $y] {
-            via metal2 metal3 $x $drain
-        }
+        vwire metal3 $x 0.5 $upper(spill) $y
+        via metal2 metal3 $x $y
         gates $mb [dict get $bleeder_switch l]
         set x [carry $mb [expr {$side > 0 ? "left" : "right"}]]
         set y [lindex [dict get $mb gate] 0]
         via metal1 metal2 $x $y
-        vwire metal2 $x 0.4 $inverted_track $y
+        vwire metal2 $x 0.4 $low_track $y
         lassign [midpoint [lindex [dict get $rb ends] 1]] end_x end_y
         via metal1 metal2 $end_x $end_y
         vwire metal2 $end_x 0.4 $end_y $output
@@ -524,56 +725,17 @@ proc vga::stage {name gain sizes} {
         via metal2 metal3 $vdd $end_y
     }
     set ring [lindex [dict get $rlp guard] 1]
-    ring_tie $ring 0.3 [expr {$inverter_x + $inverter_width}]
+    ring_tie $ring 0.3 [expr {$output_x + $load_width / 2}]
     ring_tie $ring [expr {$width - $output_x - $load_width / 2}] [expr {$width - 0.3}]
 
-    # gain inverter beside the left load
-    set mn [device xmin $nfet $inverter_x $load_y [dict merge $inverter_n {botc 0}]]
-    set mp [device xmip $pfet [expr {$inverter_x + $inverter_width + 0.99}] $load_y [dict merge $inverter_p {botc 0}]]
-    grounded $mn [dict get $mn source]
-    grounded $mp [dict get $mp drain]
-    set y [expr {$load_y + 0.95}]
-    hwire metal1 $y 0.23 [dict get $mn drain] [dict get $mp source]
-    set x [expr {$inverter_x + $inverter_width + 0.5}]
-    via metal1 metal3 $x $y
-    vwire metal3 $x 0.5 $inverted_track $y
-    via metal2 metal3 $x $inverted_track
-    set jumper [expr {$inverter_x + $inverter_width + 0.19}]
-    set input_y [expr {[lindex [dict get $mp bbox] 3] + 0.6}]
-    hwire metal1 [dict get $mn gate] 0.23 [dict get $mn finger] $jumper
-    vwire metal1 $jumper 0.23 [dict get $mn gate] $input_y
-    hwire metal1 [dict get $mp gate] 0.23 $jumper [dict get $mp finger]
-    via metal1 metal2 $jumper $input_y
-    hwire metal2 $input_y 0.4 $jumper $gain_x
-    via metal2 metal3 $gain_x $input_y
-
-    # its well to vdd, on the bar of the cap switch wells where there is one
-    if {[dict exists $sizes cap]} {
-        set well_y [expr {$load_y + [lindex [measure $plvt [dict get $sizes capswitch]] 1] - 0.265}]
-    } else {
-        set well_y [expr {$input_y + 1}]
-    }
-    set ring [lindex [dict get $mp guard] 1]
-    lassign [dict get $mp bbox] x1 y1 x2
-    set x [expr {$x2 + 0.45}]
-    hwire metal1 $ring 0.23 $x1 $x
-    vwire metal1 $x 0.29 $ring $well_y
-    hwire metal1 $well_y 0.23 $vdd_x $x
-    via metal1 metal3 $vdd_x $well_y
-
-    if {[dict exists $sizes cap]} {
-        set end_y [lindex [midpoint [lindex [dict get $rlp ends] 0]] 1]
-        switched_load $middle $load_y $end_y $output_x $gain_x [dict get $sizes cap] [dict get $sizes capswitch]
-    }
-
     # gate tracks under the switch row
-    hwire metal2 $gain_track 0.4 $gain_x $mtg_gate
-    hwire metal2 $inverted_track 0.4 [expr {$margin - 0.45}] [expr {$width - $margin + 0.45}]
-    via metal2 metal3 $mtg_gate $gain_track
+    hwire metal2 $gain_track 0.4 $riser_x [expr {$width - $riser_x}]
+    hwire metal2 $high_track 0.4 {*}$high_ends
+    hwire metal2 $low_track 0.4 [expr {$margin - 0.45}] [expr {$width - $margin + 0.45}]
 
     # pins and their trunks
     foreach net [list outp inp $gain nbias inn outn] \
-        x [list $output_x $input_x $gain_x $bias_x [expr {$width - $input_x}] [expr {$width - $output_x}]] {
+        x [list $output_x $input_x $middle $bias_x [expr {$width - $input_x}] [expr {$width - $output_x}]] {
         pin $net metal2 [expr {$x - 0.5}] [expr {$height - 1}] [expr {$x + 0.5}] $height
         via metal2 metal3 $x $trunk_top
     }
@@ -581,62 +743,24 @@ proc vga::stage {name gain sizes} {
         rect metal3 [expr {$x - 0.25}] $y [expr {$x + 0.25}] $trunk_top
         via metal2 metal3 $x $y
     }
+    set bias_rows [list [dict get $rows(0) gate] [dict get $rows(1) gate]]
     rect metal3 [expr {$bias_x - 0.25}] [expr {[lindex $bias_rows 0] - 0.25}] [expr {$bias_x + 0.25}] $trunk_top
     foreach y $bias_rows {
         via metal2 metal3 $bias_x $y
     }
-    rect metal3 [expr {$gain_x - 0.25}] [expr {$gain_track - 0.25}] [expr {$gain_x + 0.25}] $trunk_top
-    via metal2 metal3 $gain_x $gain_track
-}
 
-# Load capacitor between its pmos switches. The top plate leaves on metal4
-# to the left and the bottom plate on metal3 to the right, so that no other
-# wire crosses the capacitor. The gap keeps the top plate's via stack 1.2 um
-# off the bottom plate (capm.2b).
-proc vga::switched_load {middle load_y end_y output_x gain_x cap capswitch} {
-    variable plvt
-    variable mim
-    variable vdd_x
-    set width [expr {2 * $middle}]
-    set capswitch [dict merge $capswitch {viagt 100}]
-    lassign [measure $mim $cap] cap_width
-    lassign [measure $plvt $capswitch] switch_width
-    set gap 3.2
-    set left [expr {$middle - $cap_width / 2}]
-    set xcl [device xcl $mim $left [expr {$load_y + 2.5}] $cap]
-    set mcp [device xmcp $plvt [expr {$left - $gap - $switch_width}] $load_y $capswitch]
-    set mcn [device xmcn $plvt [expr {$width - $left + $gap}] $load_y $capswitch]
+    # The nbias trunk stands between the sn riser and the right source
+    # switch drop. A vss twin up to the pair row does the same on the left.
+    set twin [expr {$width - $bias_x}]
+    rect metal3 [expr {$twin - 0.25}] [expr {[lindex $bias_rows 0] - 0.25}] [expr {$twin + 0.25}] $degeneration_top
+    via metal2 metal3 $twin $shield
 
-    # plates
-    lassign [dict get $mcp stripe] stripe_bottom stripe_top
-    set plate_y [expr {$stripe_top - 0.6}]
-    set cp_x [expr {$left - $gap / 2}]
-    set cn_x [expr {$width - $cp_x}]
-    strap [dict get $mcp source] $plate_y $cp_x
-    strap [dict get $mcn source] $plate_y $cn_x
-    via metal2 metal4 $cp_x $plate_y
-    lassign [lindex [dict get $xcl top] 0] x1
-    rect metal4 [expr {$cp_x - 0.3}] [expr {$plate_y - 0.3}] [expr {$x1 + 0.5}] [expr {$plate_y + 0.3}]
-    via metal2 metal3 $cn_x $plate_y
-    lassign [dict get $xcl bbox] x1 y1 x2
-    rect metal3 [expr {$x2 - 0.5}] [expr {$plate_y - 0.3}] [expr {$cn_x + 0.25}] [expr {$plate_y + 0.3}]
-
-    # drains to the load ends
-    strap [dict get $mcp drain] $end_y $output_x
-    strap [dict get $mcn drain] $end_y [expr {$width - $output_x}]
-
-    # gates on the bottom row
-    gates $mcp [dict get $capswitch l]
-    gates $mcn [dict get $capswitch l]
-    set gate_y [lindex [dict get $mcp gate] 0]
-    strap [concat [dict get $mcp finger] [dict get $mcn finger]] $gate_y $gain_x
-    via metal2 metal3 $gain_x $gate_y
-
-    # wells to vdd
-    set ring [lindex [dict get $mcp guard] 3]
-    set reach [lindex [dict get $mcp bbox] 2]
-    rect metal1 $vdd_x [expr {$ring - 0.115}] $reach [expr {$ring + 0.115}]
-    rect metal1 [expr {$width - $reach}] [expr {$ring - 0.115}] [expr {$width - $vdd_x}] [expr {$ring + 0.115}]
-    via metal1 metal3 $vdd_x $ring
-    via metal1 metal3 [expr {$width - $vdd_x}] $ring
+    # The gain pin comes down the middle, on metal2 between the two source
+    # capacitor units to the switch drop.
+    set entry [expr {($degeneration_top + $pair_y) / 2}]
+    vwire metal4 $middle 0.5 $entry $trunk_top
+    via metal2 metal4 $middle $entry
+    via metal2 metal4 $middle $trunk_top
+    vwire metal2 $middle 0.4 $bar_high $entry
+    hwire metal2 $bar_high 0.4 $drop $middle
 }

@@ -50,10 +50,13 @@ module rx_frontend #(
     parameter real SINK_R = 0.0,
     parameter real SINK_ROOT = 0.0,
 
-    // offset loop: input filter, ota 2 with its output conductance into c2 to vdd, steering into the stage-1 loads
+    // offset loop: input filter, ota 2 at each level of g0 with its output conductance into c2 to vdd,
+    // steering into the stage-1 loads at each level of g1
     parameter real FILTER_POLE = 0.0,
-    parameter real OFFSET_GM = 0.0,
-    parameter real OFFSET_OFFSET = 0.0,
+    parameter real OFFSET_GM_LO = 0.0,
+    parameter real OFFSET_GM_HI = 0.0,
+    parameter real OFFSET_OFFSET_LO = 0.0,
+    parameter real OFFSET_OFFSET_HI = 0.0,
     parameter real OFFSET_UP = 0.0,
     parameter real OFFSET_DOWN = 0.0,
     parameter real OFFSET_C = 0.0,
@@ -131,7 +134,7 @@ module rx_frontend #(
                 || RETURN_GM == 0.0 || RETURN_UP <= 0.0 || RETURN_DOWN >= 0.0 || RETURN_C <= 0.0
                 || RETURN_G < 0.0 || RETURN_REST <= 0.0 || OFFSET_G < 0.0 || OFFSET_REST <= 0.0
                 || RETURN_HIGH <= RETURN_LOW || SINK_VTH <= 0.0 || SINK_R <= 0.0 || SINK_ROOT <= 0.0
-                || FILTER_POLE <= 0.0 || OFFSET_GM == 0.0 || OFFSET_UP <= 0.0 || OFFSET_DOWN >= 0.0
+                || FILTER_POLE <= 0.0 || OFFSET_GM_LO == 0.0 || OFFSET_GM_HI == 0.0 || OFFSET_UP <= 0.0 || OFFSET_DOWN >= 0.0
                 || OFFSET_C <= 0.0 || OFFSET_HIGH <= OFFSET_LOW
                 || STEER_GAIN_LO == 0.0 || STEER_GAIN_HI == 0.0
                 || STEER_TOP_LO <= 0.0 || STEER_TOP_HI <= 0.0 || STEER_BOTTOM_LO >= 0.0 || STEER_BOTTOM_HI >= 0.0)
@@ -140,7 +143,7 @@ module rx_frontend #(
 
     always #(STEP * 1e12) begin : step
         real bias, a1, p1, top1, bottom1, a2, p2, top2, bottom2;
-        real steer_gain, steer_zero, steer_top, steer_bottom, drive, current;
+        real steer_gain, steer_zero, steer_top, steer_bottom, ota_gm, ota_offset, drive, current;
 
         // every block is biased from the reference current, which ramps with the supply
         bias = ibias / IBIAS;
@@ -155,10 +158,12 @@ module rx_frontend #(
         p2 = g0 ? VGA2_POLE_HI : VGA2_POLE_LO;
         top2 = bias * (g0 ? VGA2_TOP_HI : VGA2_TOP_LO);
         bottom2 = bias * (g0 ? VGA2_BOTTOM_HI : VGA2_BOTTOM_LO);
-        steer_gain = g0 ? STEER_GAIN_HI : STEER_GAIN_LO;
-        steer_zero = g0 ? STEER_ZERO_HI : STEER_ZERO_LO;
-        steer_top = bias * (g0 ? STEER_TOP_HI : STEER_TOP_LO);
-        steer_bottom = bias * (g0 ? STEER_BOTTOM_HI : STEER_BOTTOM_LO);
+        steer_gain = g1 ? STEER_GAIN_HI : STEER_GAIN_LO;
+        steer_zero = g1 ? STEER_ZERO_HI : STEER_ZERO_LO;
+        steer_top = bias * (g1 ? STEER_TOP_HI : STEER_TOP_LO);
+        steer_bottom = bias * (g1 ? STEER_BOTTOM_HI : STEER_BOTTOM_LO);
+        ota_gm = g0 ? OFFSET_GM_HI : OFFSET_GM_LO;
+        ota_offset = g0 ? OFFSET_OFFSET_HI : OFFSET_OFFSET_LO;
 
         // tia pair and return loop
         sink = sink_current(return_out);
@@ -180,7 +185,7 @@ module rx_frontend #(
 
         // offset integrator
         filtered = filtered + follow(FILTER_POLE) * (stage2 - filtered);
-        current = limit(OFFSET_GM * (filtered - OFFSET_OFFSET), bias * OFFSET_UP, bias * OFFSET_DOWN)
+        current = limit(ota_gm * (filtered - ota_offset), bias * OFFSET_UP, bias * OFFSET_DOWN)
                 - bias * OFFSET_G * (offset_out - vdd + VDD - OFFSET_REST);
         if (current > 0.0 && offset_out >= vdd - (VDD - OFFSET_HIGH)) current = 0.0;
         if (current < 0.0 && offset_out <= OFFSET_LOW) current = 0.0;

@@ -460,14 +460,14 @@ proc model::characterise {code vdd values flat} {
     dict set p TIA_R [midband $tia_ohm $tia_sign $tia_pole_hz]
     dict set p TIA_POLE $tia_pole_hz
 
-    # stage 1 at both levels of g1, the steering pair at both levels of g0
+    # stage 1 and the steering pair at both levels of g1, stage 2 and ota 2 at both levels of g0
     set stage_codes [list $g0 [expr {2 + $g0}]]
     set steering_codes [list [expr {2 * $g1}] [expr {2 * $g1 + 1}]]
     set names {}
     foreach c $stage_codes {
         lappend names vga1_gain_c$c vga1_sign_c$c vga1_pole_hz_c$c
     }
-    set log [simulate vga1.sp $values $flat [dict create codes_stage $stage_codes codes_steering $steering_codes]]
+    set log [simulate vga1.sp $values $flat [dict create codes_stage $stage_codes codes_steering $stage_codes]]
     set stage [figures $log $names]
     foreach level {LO HI} c $stage_codes {
         set gain [midband [dict get $stage vga1_gain_c$c] [dict get $stage vga1_sign_c$c] \
@@ -478,7 +478,7 @@ proc model::characterise {code vdd values flat} {
         dict set p VGA1_TOP_$level [dict get $fit top]
         dict set p VGA1_BOTTOM_$level [dict get $fit bottom]
     }
-    foreach level {LO HI} c $steering_codes {
+    foreach level {LO HI} c $stage_codes {
         set fit [saturating [remap [sweep $log steering_c$c] [expr {-$vdd}] 1]]
         dict set p STEER_GAIN_$level [dict get $fit gain]
         dict set p STEER_ZERO_$level [dict get $fit zero]
@@ -504,7 +504,7 @@ proc model::characterise {code vdd values flat} {
     }
 
     # buffer and offset integrator
-    set log [simulate offset.sp $values $flat]
+    set log [simulate offset.sp $values $flat [dict create codes_ota $steering_codes]]
     set names {buffer_gain buffer_sign buffer_pole_hz filter_pole_hz c2_farad offset_siemens}
     set offset [figures $log $names]
     dict with offset {}
@@ -513,12 +513,16 @@ proc model::characterise {code vdd values flat} {
     dict set p BUFFER_POLE $buffer_pole_hz
     dict set p BUFFER_OFFSET [expr {$rest_outp - $rest_outn - $gain * ($rest_vop - $rest_von)}]
     dict set p OUTPUT_COMMON [expr {0.5 * ($rest_outp + $rest_outn)}]
-    set fit [saturating [remap [sweep $log offset_ota] [expr {$rest_vop - $rest_von}] 1]]
     dict set p FILTER_POLE $filter_pole_hz
-    dict set p OFFSET_GM [dict get $fit gain]
-    dict set p OFFSET_OFFSET [dict get $fit zero]
-    dict set p OFFSET_UP [dict get $fit top]
-    dict set p OFFSET_DOWN [dict get $fit bottom]
+    foreach level {LO HI} c $steering_codes {
+        set fit [saturating [remap [sweep $log offset_ota_c$c] [expr {$rest_vop - $rest_von}] 1]]
+        dict set p OFFSET_GM_$level [dict get $fit gain]
+        dict set p OFFSET_OFFSET_$level [dict get $fit zero]
+        if {$c == $code} {
+            dict set p OFFSET_UP [dict get $fit top]
+            dict set p OFFSET_DOWN [dict get $fit bottom]
+        }
+    }
     dict set p OFFSET_C $c2_farad
     dict set p OFFSET_G $offset_siemens
     dict set p OFFSET_REST $rest_offset_out

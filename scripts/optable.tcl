@@ -12,6 +12,8 @@ namespace eval optable {
         int2_out_mv  "integrator 2 output (mV)"  %.0f
         out_mv       "buffer output (mV)"        %.0f
         idd_ma       "supply current (mA)"       %.2f
+        vga1_switch_mv  "vga1 steering switch (mV)"  %.1f
+        vga2_switch_mv  "vga2 steering switch (mV)"  %.1f
     }
     variable currents {
         i_tia_ua     "TIA"           %.0f
@@ -33,12 +35,15 @@ namespace eval optable {
         vga1_pair_mv        "vga1 pair"                     50
         vga2_tail_mv        "vga2 tails"                    50
         vga2_pair_mv        "vga2 pair"                     50
+        vga1_steered_mv     "vga1 steered tails"            50
+        vga2_steered_mv     "vga2 steered tails"            50
         steering_tail_mv    "steering tails xmt1, xmt2"     50
         steering_pair_mv    "steering pair xms1, xms2"      50
         buffer_tail_mv      "buffer tails"                  50
         buffer_follower_mv  "buffer followers"              50
-        vga1_bleeder_mv     "vga1 bleeder sink, code 0"     50
-        vga2_bleeder_mv     "vga2 bleeder sink, code 0"     50
+        vga1_bleeder_mv     "vga1 steered tails, code 0"    50
+        vga2_bleeder_mv     "vga2 steered tails, code 0"    50
+        vga2_bleeder_code2_mv  "vga2 steered tails, code 2"  50
     }
     variable swing {
         vt_low_mv   "lowest vt (mV)"   %.0f
@@ -239,8 +244,11 @@ benches/op.sp at every sign-off corner with gain code 3. The rest point and
 the block currents are the operating point at 20 uA of photocurrent. The
 margins are read over one PRBS7 period (4 to 36 uA at 400 Mb/s, 50 ps edges)
 that starts from that point, and each is the lowest value the transient
-reaches. The bleeder sinks of the VGA stages conduct only at code 0, so their
-margins come from a second PRBS7 period at code 0.
+reaches. At the low setting of a stage its steered tails sink the bleeders,
+so their margins there come from two more PRBS7 periods, at code 0 (both
+stages low) and at code 2 (vga2 low). A steering switch figure is the larger
+drain-source voltage of the two switches that steer the tails into the
+sources at code 3, at rest.
 
 Rest point
 ----------

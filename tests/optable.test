@@ -87,7 +87,7 @@ test optable-2.1 {a typical-corner log gives its figures} -body {
     set figures [optable::read_log [optable_test::case op_known.log]]
     list [dict size $figures] [dict get $figures vga2_tail_mv] \
             [dict get $figures i_return_ua] [dict get $figures vt_low_mv]
-} -result {33 4.4288687104e+02 4.4398864423e+00 9.8107400000e+02}
+} -result {38 4.4288687104e+02 4.4398864423e+00 9.8107400000e+02}
 
 test optable-2.2 {margins with their lowest corner, one short of its aim} -body {
     set known [optable::read_log [optable_test::case op_known.log]]

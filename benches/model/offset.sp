@@ -2,7 +2,8 @@ habrix model characterisation, buffer and offset integrator with the loop open
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/fixture.sp
-xfixture vdd ibias g1 g0 outp outn fixture code=@CODE@
+.param code=@CODE@
+xfixture vdd ibias g1 g0 outp outn fixture code={code}
 xcore iin ibias g1 g0 vop von nbias vdd 0 rx_core
 xbuffer vop von outp outn nbias vdd 0 buffer
 
@@ -52,14 +53,22 @@ echo "offset_siemens = $&conductance"
 destroy all
 alter voffset acmag = 0
 
-* ota current against input, then against output at both extremes of input
-foreach x @sweep_ota@
-  alter vdrive dc = $x
-  op
-  let y = i(voffset)
-  echo "point offset_ota $x $&y"
-  destroy all
+* ota current against input at both levels of g0, which switches its degeneration
+foreach code @codes_ota@
+  alterparam code = $code
+  reset
+  foreach x @sweep_ota@
+    alter vdrive dc = $x
+    op
+    let y = i(voffset)
+    echo "point offset_ota_c$code $x $&y"
+    destroy all
+  end
 end
+
+* ota current against output at both extremes of input, at the code of the run
+alterparam code = @CODE@
+reset
 foreach drive 0.25 -0.25
   alter vdrive dc = $drive
   foreach x @sweep_integrator@
