@@ -1,7 +1,7 @@
 Habrix receiver front end
 =========================
 
-Habrix converts the current of a photodiode into a differential voltage for a short-reach optical link in SKY130. The path is DC coupled from the photodiode to the output pins. A shunt-feedback inverter TIA drives one side of a pseudo-differential pair, and a matched dummy TIA with 300 fF at its input drives the other. A two-stage source-degenerated VGA follows, with four gain codes about 6.3 dB apart, and a pair of NMOS source followers drives the outputs. Two gm-C integrators centre the output. The return loop senses the TIA outputs and sinks the average photocurrent at the TIA input through a degenerated NMOS. The offset loop senses the stage-2 outputs through a 1 MHz filter and steers up to 50 uA between the stage-1 loads. Its steering pair loses about half its transconductance whenever g0 doubles stage 2, so the stage-2 step does not move the offset loop's crossover. The stage-1 output impedance, where the correction is injected, is 1.5 times lower at g1 = 0, so the crossover moves by at most 1.64 times between codes at any corner.
+Habrix converts the current of a photodiode into a differential voltage for a short-reach optical link in SKY130. The path is DC coupled from the photodiode to the output pins. A shunt-feedback inverter TIA drives one side of a pseudo-differential pair, and a matched dummy TIA with 300 fF at its input drives the other. A two-stage source-degenerated VGA follows, with four gain codes about 6.3 dB apart, and a pair of NMOS source followers drives the outputs. Two gm-C integrators centre the output. The return loop senses the TIA outputs and sinks the average photocurrent at the TIA input through a degenerated NMOS. The offset loop senses the stage-2 outputs through a 1 MHz filter and steers up to 50 uA between the stage-1 loads. It tracks the gain code ahead of its integrating capacitor C2. OTA 2 loses 2.16 times its transconductance when g0 raises stage 2 by as much, and the steering pair gains 1.35 times when g1 = 0 lowers the stage-1 impedance, where the correction is injected, by as much. A voltage on C2 therefore makes the same correction at every code, so a gain change does not disturb the stored correction, and the loop crosses over at the same frequency at every code.
 
 The core (rx_core) is drawn, and the buffer stays a schematic. A real-number SystemVerilog model of the whole front end (``model/rx_frontend.sv``) takes its parameters from block simulations of the extracted core at the same corner, for link-level runs that the transistors are too slow for.
 
@@ -27,7 +27,7 @@ Pin         Direction  Function
 vdd, vss    supply     1.62 V to 1.98 V
 iin         input      photodiode anode, photocurrent flows in
 outp, outn  output     differential output, outp - outn rises with photocurrent
-g1, g0      input      gain code, CMOS levels, static
+g1, g0      input      gain code, CMOS levels, may change while data arrives
 ibias       input      20 uA reference current into the IP
 ==========  =========  ==========================================================
 
@@ -43,7 +43,7 @@ Bias reference              20 uA into ibias from a mirror output
 Photodiode                  300 fF junction, 4 uA to 36 uA, 20 uA average
 Data                        NRZ to 400 Mb/s with 50 ps edges
 Output load                 200 fF per side
-Gain pins                   CMOS levels, static
+Gain pins                   CMOS levels, changed at any time
 ==========================  ====================================================
 
 Gain codes
@@ -54,13 +54,44 @@ The code g1 g0 is binary. Stage 1 steps by 12.2 dB on g1 and stage 2 by 6.7 dB o
 ====  ==  ==  ========================================  =====================  ========================================
 Code  g1  g0  Transimpedance at 10 MHz, tt (dBohm)      Bandwidth, tt (MHz)    Input-referred noise, tt (nA)
 ====  ==  ==  ========================================  =====================  ========================================
-0     0   0   63.4                                      474                    178
-1     0   1   70.1                                      410                    158
-2     1   0   75.6                                      425                    80
-3     1   1   82.4                                      365                    76
+0     0   0   63.4                                      468                    181
+1     0   1   70.1                                      446                    164
+2     1   0   75.6                                      407                    79
+3     1   1   82.3                                      380                    76
 ====  ==  ==  ========================================  =====================  ========================================
 
-The noise is the output noise from 1 kHz to 250 MHz (``.noise``) over the transimpedance at 10 MHz, and the specification's 200 nA holds at every code. Each stage runs its pair on part of its tail current at its low setting (100 uA in vga1, 125 uA in vga2, against 300 uA), and a bleeder carries the rest of the load current into a common sink, because a split tail's noise leaves a heavily degenerated pair almost whole. The supply current is the same at every code. ``make noise`` lists the largest contributions by device at every code. The receiver's sensitivity is set at code 3.
+The noise is the output noise from 1 kHz to 250 MHz (``.noise``) over the transimpedance at 10 MHz, and the specification's 200 nA holds at every code. Each stage runs its pair on part of its tail current at its low setting (100 uA in vga1, 125 uA in vga2, against 300 uA). The rest of the tail current is steered at the drains into a common node, which two bleeder resistors feed from the loads, because a split tail's noise leaves a heavily degenerated pair almost whole while the common node's noise reaches both outputs alike. The supply current is the same at every code. ``make noise`` lists the largest contributions by device at every code. The receiver's sensitivity is set at code 3.
+
+The specification holds the noise at the typical corner. At the other corners the noise testbench gives the following (``signoff sim signoff/habrix.toml noise --corner``, extracted, on the design of commit b239bc4). Code 0 exceeds 200 nA at ff_hot, where the tails' noise rises and the transimpedance falls.
+
+=======  =============  =============  =============  =============
+Corner   Code 0 (nA)    Code 1 (nA)    Code 2 (nA)    Code 3 (nA)
+=======  =============  =============  =============  =============
+tt       181            164            79             76
+ss_cold  162            149            73             71
+ss_hot   184            166            82             79
+ff_cold  187            170            81             78
+ff_hot   219            191            92             87
+=======  =============  =============  =============  =============
+
+Gain changes
+------------
+
+The gain pins may change while data arrives. No tail gate switches: the steered part of each stage's tail current moves between the pair's sources and the bleeder node through drain switches, which a make-before-break drive closes before the old path opens, so nbias, which also biases the buffer and both integrators, moves by a few mV. The offset loop's correction stays right across a change, because its gain tracking acts ahead of C2. What is left is a step of about 3.4 times the offset at the stage-1 input when g1 rises (about 1.6 times when it falls), which the offset loop removes at its crossover of about 50 kHz, and glitches of a few nanoseconds at the switch edges. The gain_change testbench holds 20 uA of DC light and changes the code from 3 to 0 and back with both pins together, then g0 alone to code 2, each held 12 us. Figures from the whole run of ``signoff run signoff/habrix.toml`` on commit b239bc4 (extracted, noiseless transient):
+
+=======  ==============  ==========================  ========================  ===============
+Corner   Excursion (mV)  Recovery within 5 mV (us)   Buffer outputs (V)        nbias move (mV)
+=======  ==============  ==========================  ========================  ===============
+tt       2.7             0                           0.60 to 0.70              3.5
+ss_cold  4.8             0                           0.29 to 0.40              4.1
+ss_hot   4.3             0                           0.38 to 0.48              4.3
+ff_cold  -2.8            0                           0.87 to 0.98              3.9
+ff_hot   2.4             0                           0.96 to 1.06              4.2
+=======  ==============  ==========================  ========================  ===============
+
+The excursion is the largest move of the differential output after a change from its settled value at the new code, and the recovery the time until it stays within 5 mV. With PRBS7 at 400 Mb/s and the same changes held 2 us each, the buffer outputs reach 1.10 V at ff_hot (gain_change_data), inside the 0.2 V to 1.2 V that a following stage is planned to take.
+
+Mismatch widens the excursion. The three samples of the CI row at ss_cold give -10.5, -5.8 and -14.0 mV. Over 30 samples at ss_cold (``make gainchange``, extracted, on commit b239bc4) it spans -23.5 to 42.3 mV with a sigma of 17.6 mV, and 7 of the 30 samples exceed 20 mV, the largest at the change from code 0 to code 3. The recovery reaches 5.4 us in one sample (3.9 us in the next worst). The return OTA's offset, which a change of g1 amplifies, has a sigma of 1.2 mV there. Most of the rest comes from the VGA stages' own mismatch (``notes.rst``).
 
 .. image:: transimpedance_tt.png
 
@@ -72,27 +103,32 @@ Each worst figure is the one nearest its limit over the five sign-off corners (t
 ===================================================  ==============  =====================  =============  =========
 Characteristic                                       tt              Worst                  Limit          Source
 ===================================================  ==============  =====================  =============  =========
-Transimpedance, code 3, 10 MHz                       82.4 dBohm      79.5 dBohm, ff_hot     78 dBohm min   extracted
--3 dB bandwidth, code 3                              365 MHz         335 MHz, ss_hot        250 MHz min    extracted
-Low-frequency corner, any code                       85 kHz          102 kHz, ff_cold       150 kHz max    extracted
+Transimpedance, code 3, 10 MHz                       82.3 dBohm      79.5 dBohm, ff_hot     78 dBohm min   extracted
+-3 dB bandwidth, code 3                              380 MHz         353 MHz, ss_hot        250 MHz min    extracted
+Low-frequency corner, any code                       79 kHz          94 kHz, ff_cold        150 kHz max    extracted
 Gain span, code 3 over code 0                        19.0 dB         18.6 dB, ff_hot        18 dB min      extracted
 Gain steps                                           5.5 to 6.7 dB   5.3 to 6.9 dB          4.5 to 7.5 dB  extracted
-Input-referred noise, 1 kHz to 250 MHz, code 3       76.2 nA         tt only                200 nA max     extracted
-Input-referred noise, codes 0 to 2, highest          178 nA, code 0  tt only                200 nA max     extracted
+Input-referred noise, 1 kHz to 250 MHz, code 3       76.4 nA         tt only                200 nA max     extracted
+Input-referred noise, codes 0 to 2, highest          181 nA, code 0  tt only                200 nA max     extracted
 Supply current at 1.8 V, with the bias reference     3.44 mA         tt only                10 mA max      extracted
-Return-loop phase margin, any code                   102.6 deg       101.6 deg, ff_cold     60 deg min     extracted
-Offset-loop phase margin, any code                   87.7 deg        86.8 deg, ss_cold      60 deg min     extracted
-TIA peaking, any code                                0.01 dB         0.39 dB, ss_cold       1 dB max       extracted
-PRBS7 eye opening over the mean level difference     0.986           0.964, ss_cold         0.6 min        extracted
-PRBS7 eye opening at code 0                          0.986           0.968, ss_cold         0.6 min        extracted
-Output offset, 30 mismatch samples                   6.0 mV          6.1 mV, ss_cold        20 mV max      extracted
-Output offset under PRBS7, 3 samples                 8.5 mV          11.0 mV, ss_cold       20 mV max      extracted
-Output 30 to 35 us after power-up                    0.17 mV         1.4 mV, ss_hot         20 mV max      extracted
-Model transimpedance less the transistors', 10 MHz   0.0008 dB       0.0078 dB, ss_hot      0.5 dB max     model
-Model power-up until within 20 mV, codes 0 and 3     16.6 us         20.3 us, ss_cold       30 us max      model
+Return-loop phase margin, any code                   94.5 deg        94.5 deg, ff_hot       60 deg min     extracted
+Offset-loop phase margin, any code                   88.0 deg        87.2 deg, ss_cold      60 deg min     extracted
+TIA peaking, any code                                0 dB            0.11 dB, ss_cold       1 dB max       extracted
+PRBS7 eye opening over the mean level difference     0.993           0.988, ss_hot          0.6 min        extracted
+PRBS7 eye opening at code 0                          0.996           0.955, ss_cold         0.6 min        extracted
+Output offset, 30 mismatch samples                   6.1 mV          6.6 mV, ss_cold        20 mV max      extracted
+Output offset under PRBS7, 3 samples                 5.7 mV          5.9 mV, ss_cold        20 mV max      extracted
+Output 30 to 35 us after power-up                    0.30 mV         2.8 mV, ss_hot         20 mV max      extracted
+Gain-change excursion, DC light                      2.7 mV          4.8 mV, ss_cold        20 mV max      extracted
+Gain-change excursion, 3 samples                                     14.0 mV, ss_cold       20 mV max      extracted
+nbias move over the gain changes                     3.5 mV          4.3 mV, ss_hot         10 mV max      extracted
+Buffer outputs over the gain changes                 0.60 to 0.70 V  0.29 V, ss_cold and    0.2 to 1.2 V   extracted
+                                                                     1.10 V, ff_hot, data
+Model transimpedance less the transistors', 10 MHz   0.0008 dB       0.0011 dB, ff_cold     0.5 dB max     model
+Model power-up until within 20 mV, codes 0 and 3     20.6 us         24.4 us, ss_hot        30 us max      model
 ===================================================  ==============  =====================  =============  =========
 
-The transistors' own power-up time, printed by the model testbench beside the model's, is 17.1 us at tt and 20.4 us at ss_hot, code 3. Under PRBS7 the mean output moves by 1.5 to 5.5 mV in the negative direction from the offset of the same mismatch sample without data, least at ff_hot and most at ss_cold. The 11.0 mV of sample 3 at ss_cold is 6.1 mV without data. The data_offset testbench prints this shift (shift_mv), -4.4 to -5.5 mV over the three samples at ss_cold, against -3.8 to -4.1 mV before the VGA stages had switched tails.
+The limits of the gain-change rows are the project's own, since the specification names no gain change. The transistors' own power-up time, printed by the model testbench beside the model's, is 19.2 us at tt and 22.9 us at ss_cold, code 3. Under PRBS7 the mean output moves by less than 0.2 mV from the offset of the same mismatch sample without data. The data_offset testbench prints this shift (shift_mv), -0.03 to -0.17 mV over the three samples at ss_cold, against -4.4 to -5.5 mV before the return OTA had its input filter, which now keeps the data at the TIA outputs out of that OTA.
 
 Curves
 ------
@@ -101,7 +137,7 @@ Transimpedance at the four codes (``signoff sim signoff/habrix.toml ac --corner 
 
 .. image:: transimpedance_tt.png
 
-The PRBS7 eye at 400 Mb/s, 4 to 36 uA with 50 ps edges, code 3, folded over two unit intervals, at tt and at ss_cold, the worst corner of the eye row (``make eye`` and ``signoff sim signoff/habrix.toml eye --corner ss_cold``, extracted). The eye is 410 mV high at tt and 519 mV at ss_cold, where the transimpedance is highest. Both pictures also show the first two unit intervals, as the output leaves its rest point.
+The PRBS7 eye at 400 Mb/s, 4 to 36 uA with 50 ps edges, code 3, folded over two unit intervals, at tt and at ss_cold (``make eye`` and ``signoff sim signoff/habrix.toml eye --corner ss_cold``, extracted). The eye is 412 mV high at tt and 523 mV at ss_cold, where the transimpedance is highest. The lowest opening ratio of the eye row is 0.988, at ss_hot. Both pictures also show the first two unit intervals, as the output leaves its rest point.
 
 .. image:: eye_tt.png
 
@@ -111,7 +147,7 @@ Input-referred current noise density at code 3 (``signoff sim signoff/habrix.tom
 
 .. image:: noise_tt.png
 
-Loop gain of both loops at code 3 (``signoff sim signoff/habrix.toml loops --corner tt --at gain=3``, extracted). The return loop crosses unity at 48.0 kHz with 102.6 deg of phase margin and the offset loop at 61.8 kHz with 87.7 deg. Neither integrator is ideal. The OTA output conductance limits the loop gain at 1 Hz to 13.2 dB for the return loop and 29.3 dB for the offset loop, and the offset loop absorbs what the return loop leaves.
+Loop gain of both loops at code 3 (``signoff sim signoff/habrix.toml loops --corner tt --at gain=3``, extracted). The return loop crosses unity at 51.5 kHz with 94.5 deg of phase margin and the offset loop at 54.3 kHz with 88.0 deg. The offset loop crosses within 1 % of that at every code at tt and within 10 % at every corner. Neither integrator is ideal. The OTA output conductance limits the loop gain at 1 Hz to 20.7 dB for the return loop and 30.2 dB for the offset loop, and the offset loop absorbs what the return loop leaves.
 
 .. image:: loops_tt.png
 
@@ -125,12 +161,12 @@ The supply current moves with the corner, mostly in the two self-biased TIA inve
 Current (schematic, ``make op``)   tt     ss_cold  ss_hot  ff_cold  ff_hot
 =================================  =====  =======  ======  =======  ======
 each TIA (uA)                      917    382      519     1505     1529
-vga1 tails (uA)                    603    623      571     622      564
-vga2 tails (uA)                    613    633      575     639      576
+vga1 tails (uA)                    602    622      571     622      564
+vga2 tails (uA)                    613    632      574     638      575
 buffer tails (uA)                  309    320      290     321      290
 return loop (uA)                   4.4    4.4      4.2     4.7      4.4
 offset loop (uA)                   58.9   56.0     55.9    61.7     59.5
-supply, with the reference (mA)    3.44   2.42     2.56    4.68     4.57
+supply, with the reference (mA)    3.44   2.42     2.55    4.68     4.57
 =================================  =====  =======  ======  =======  ======
 
 The buffer output common mode rests at 0.36 V (ss_cold) to 1.01 V (ff_hot). Under PRBS7 at code 3 each output moves between 0.20 V (ss_cold) and 1.09 V (ff_hot). The next stage must accept that range.
@@ -138,23 +174,27 @@ The buffer output common mode rests at 0.36 V (ss_cold) to 1.01 V (ff_hot). Unde
 Blocks
 ------
 
-==============  ==================================================================================================  =================
-Block           Contents                                                                                            Current, tt
-==============  ==================================================================================================  =================
-tia, dummy tia  lvt inverter (6.6 um NMOS at 0.18 um, 64 um PMOS), 4.6 kohm rf with 12 fF across                    0.92 mA each
-vga1            lvt pair, split 300 uA tails (100 uA at g1 = 0), 1.7 kohm loads, 3.3 kohm bleeders at g1 = 0,       0.6 mA
-                1.1 or 3.5 kohm degeneration, 72 fF source capacitor at g1 = 1
-vga2            lvt pair, split 300 uA tails (125 uA at g0 = 0), 1.8 kohm loads, 4 kohm bleeders at g0 = 0,         0.6 mA
-                1.05 or 1.65 kohm degeneration, 72 fF source capacitor at g0 = 1
-buffer          lvt source followers 120 um wide with 150 uA tails, 200 fF load per side                            0.3 mA
-return_loop     PMOS-input 5T OTA with 45 kohm sources, C1 of 7 pF, sink with 10 kohm                               2 uA and the sink
-offset_loop     1 MHz input filter, NMOS-input 5T OTA, C2 of 16 pF to vdd, filtered reference diode, steering pair  59 uA
-bias            20 uA diode, 50 kohm and 2 pF filter to nbias                                                       20 uA
-==============  ==================================================================================================  =================
+==============  ===================================================================================================  =================
+Block           Contents                                                                                             Current, tt
+==============  ===================================================================================================  =================
+tia, dummy tia  lvt inverter (6.6 um NMOS at 0.18 um, 64 um PMOS), 4.6 kohm rf with 12 fF across                     0.92 mA each
+vga1            lvt pair, split 300 uA tails (100 uA into the sources at g1 = 0, the rest steered to the bleeder      0.6 mA
+                node), 1.7 kohm loads, 3.3 kohm bleeders at g1 = 0, 1.1 or 3.5 kohm degeneration, 72 fF source
+                capacitor at g1 = 1, make-before-break steering drive
+vga2            lvt pair, split 300 uA tails (125 uA into the sources at g0 = 0), 1.8 kohm loads, 4 kohm bleeders     0.6 mA
+                at g0 = 0, 1.05 or 1.65 kohm degeneration, 72 fF source capacitor at g0 = 1, steering drive as vga1
+buffer          lvt source followers 120 um wide with 150 uA tails, 200 fF load per side                             0.3 mA
+return_loop     50 kohm input filter, PMOS-input 5T OTA (160 um pair) with 45 kohm sources, C1 of 7 pF, sink with     2 uA and the sink
+                10 kohm
+offset_loop     1 MHz input filter, NMOS-input 5T OTA with 22 kohm sources and 47 kohm more at g0 = 1, C2 of 16 pF   59 uA
+                to vdd, filtered reference diode, steering pair with 1.2 kohm degeneration at g1 = 0 and 3.2 kohm
+                at g1 = 1
+bias            20 uA diode, 50 kohm and 2 pF filter to nbias                                                        20 uA
+==============  ===================================================================================================  =================
 
 The two loops cannot fight. The return loop forces the TIA outputs together, and the offset loop acts after that point. Both integrators start discharged: C1 at 0 V and C2 at vdd, so that integrator 2 powers up near its reference. Both loops break at a 10 kohm resistor between the integrator and the gate that it drives. The loops testbench injects its test currents across these resistors (Tian's method, "Striving for Small-Signal Stability", IEEE Circuits and Devices Magazine, 2001), because a testbench cannot insert a series source into the cell.
 
-Every tail, pair, follower and integrator window keeps its margin over a PRBS7 period at every corner, and so does each bleeder sink at code 0, where it conducts (``operating_point.rst``). The crossings beyond the sign-off corners are in ``crossed_corners.rst``.
+Every tail, pair, follower and integrator window keeps its margin over a PRBS7 period at every corner, and so do the steered tails at the low setting of each stage, where they sink the bleeders (codes 0 and 2, ``operating_point.rst``). The crossings beyond the sign-off corners are in ``crossed_corners.rst``.
 
 Model
 -----
@@ -166,11 +206,11 @@ Block           Model
 ==============  ============================================================================================
 TIA pair        vd - vt = R (iin - isink), one pole
 vga1, vga2      gain and pole for each level of its gain pin, tanh limits with their own top and bottom
-steering pair   tanh of the integrator 2 output against vdd, for each level of g0, added at the stage-1 output
+steering pair   tanh of the integrator 2 output against vdd, for each level of g1, added at the stage-1 output
 buffer          gain, pole, offset and output common mode
 return loop     OTA 1 as a tanh-limited transconductance with its output conductance into C1, output window,
                 sink as a degenerated square law, vg = vth + r i + k sqrt(i)
-offset loop     1 MHz input filter, OTA 2 as above into C2 tied to vdd, output window
+offset loop     1 MHz input filter, OTA 2 as above for each level of g0 into C2 tied to vdd, output window
 bias            every current limit scales with ibias, which ramps with the supply
 ==============  ============================================================================================
 
@@ -180,48 +220,50 @@ Both integrators start where the transistors do at power-up (C1 at 0 V, C2 at vd
 Corner, code      Transistors, 10 MHz  Model less the      Power-up, transistors  Power-up, model
                   (dBohm)              transistors (dB)    (us)                   (us)
 ================  ===================  ==================  =====================  ==================
-tt, 0             63.39                -0.0008             15.1                   16.6
-tt, 3             82.36                0.0008              17.1                   16.5
-ss_cold, 0        65.04                -0.0028             19.5                   20.3
-ss_cold, 3        84.30                0.0008              19.9                   19.0
-ss_hot, 0         64.47                -0.0078             17.6                   19.7
-ss_hot, 3         83.69                0.0005              20.4                   19.6
-ff_cold, 0        61.67                0.0002              12.2                   13.5
-ff_cold, 3        80.35                0.0010              14.3                   14.0
-ff_hot, 0         60.97                -0.0005             0 (never out)          11.5
-ff_hot, 3         79.54                0.0012              14.0                   14.1
+tt, 0             63.39                0.0006              12.9                   13.9
+tt, 3             82.34                0.0008              19.2                   20.6
+ss_cold, 0        65.04                0.0004              16.4                   16.8
+ss_cold, 3        84.30                0.0004              22.9                   24.2
+ss_hot, 0         64.47                -0.0006             15.0                   16.5
+ss_hot, 3         83.68                -0.0002             22.7                   24.4
+ff_cold, 0        61.67                0.0006              10.5                   11.4
+ff_cold, 3        80.34                0.0011              16.1                   17.4
+ff_hot, 0         60.98                0.0006              0 (never out)          9.4
+ff_hot, 3         79.53                0.0011              15.4                   17.2
 ================  ===================  ==================  =====================  ==================
 
-The table is from the model testbench in the last whole run of ``signoff run signoff/habrix.toml`` (extracted core, all five corners). The transimpedance agrees closely because the model's gains are the blocks' own gains at 10 MHz taken below their poles. The figure checks that the blocks, characterised apart, compose to the whole front end and that the model's signal path carries them. The power-up times agree within 2.1 us (ss_hot, code 0) wherever the transistors leave the 20 mV band. At ff_hot and code 0 the transistors' output reaches only -18.4 mV near 8 us and so never leaves it, while the model's reaches -26.5 mV and returns at 11.5 us. In every run the model's return integrator already rises during the supply ramp, where the transistors' stays at 0 V until the supply is up (power-up picture above).
+The table is from the model testbench in the whole run of ``signoff run signoff/habrix.toml`` on commit b239bc4 (extracted core, all five corners). The transimpedance agrees closely because the model's gains are the blocks' own gains at 10 MHz taken below their poles. The figure checks that the blocks, characterised apart, compose to the whole front end and that the model's signal path carries them. The power-up times agree within 1.8 us (ff_hot, code 3) wherever the transistors leave the 20 mV band, the model being the slower at every corner and code. At ff_hot and code 0 the transistors' output never leaves the band, while the model's leaves it and returns at 9.4 us. Code 3 is now the slower code at power-up, because the offset loop crosses over at the same frequency at every code instead of 1.6 times faster at code 3. In every run the model's return integrator already rises during the supply ramp, where the transistors' stays at 0 V until the supply is up (power-up picture above).
 
 A link-level testbench instantiates ``rx_frontend`` from ``model/rx_frontend.sv`` with the parameters of one corner, taken from ``params.svh`` in a run folder of the model testbench (its macro ``RX_PARAMETERS`` lists them all), and drives iin with the photocurrent in amperes and ibias with 20 uA. The model has no noise and no mismatch, and its signal path has one pole a block, so eye shapes and jitter still come from the transistors.
 
-``make ramp`` runs a record too long for CI through the model with the parameters of ``make model`` at tt, code 3: power-up in the dark, then the light rises from 0 to 36 uA over 1 ms. The output stays within 2.0 mV of zero from the end of the dark period to the end of the ramp, its largest excursion being at the start in the dark. Integrator 1 moves from 0.67 V to 1.16 V and integrator 2 from 0.99 V to 1.23 V, inside its window of 0.63 V to 1.71 V, because the offset loop absorbs the error that the return loop's finite gain leaves at the TIA outputs. The model is not checked against the transistors in the dark.
+``make ramp`` runs a record too long for CI through the model with the parameters of ``make model`` at tt, code 3: power-up in the dark, then the light rises from 0 to 36 uA over 1 ms. The output stays within 1.1 mV of zero from the end of the dark period to the end of the ramp, its largest excursion being at the start in the dark (``make ramp`` on commit b239bc4). Integrator 1 moves from 0.60 V to 1.17 V and integrator 2 from 1.12 V to 1.20 V, inside its window of 0.63 V to 1.67 V, because the offset loop absorbs the error that the return loop's finite gain leaves at the TIA outputs. The model is not checked against the transistors in the dark.
 
 Layout
 ------
 
-The core is 607 um by 120 um (73,000 um2). ``make layout`` draws it with Magic from the kit's device generators (``layout/rx_core.tcl``), and it is clean in the kit's KLayout DRC deck and Magic's full rules, and matches circuits/rx_core.sp in LVS (``signoff run signoff/rx_core.toml``). The blocks stand in one row on shared supply rails, in signal order: bias, return loop, the TIA pair, vga1, vga2, the steering cell of the offset loop, and the offset integrator with C2. The TIA and dummy inverters, both VGA input pairs and both OTA input pairs are common-centroid, and the split tails, loads, degeneration resistors, the sink and its mirror copy are mirrored groups. In each VGA cell the bleeder sink, the always-on tail and the switched tail of each side share two rows of 10.75 um fingers, mirrored about the cell's middle, and the source capacitor sits on that middle between the degeneration resistors, with its plates leaving on either side. The steering pair sits beside vga2, so the stage outputs run on short, thin tracks just above the VGAs and only slow nets cross to the integrator. The picture is drawn from the built GDS by ``scripts/layoutplot.py``.
+The core is 613 um by 124 um (75,900 um2). ``make layout`` draws it with Magic from the kit's device generators (``layout/rx_core.tcl``), and it is clean in the kit's KLayout DRC deck and Magic's full rules, and matches circuits/rx_core.sp in LVS (``signoff run signoff/rx_core.toml``). The blocks stand in one row on shared supply rails, in signal order: bias, return loop, the TIA pair, vga1, vga2, the steering cell of the offset loop, and the offset integrator with C2. The TIA and dummy inverters, both VGA input pairs and both OTA input pairs are common-centroid, and the split tails, loads, degeneration resistors, the sink and the return OTA's mirror are mirrored groups. In each VGA cell the always-on and the steered tail of each side share rows of 10.75 um fingers, mirrored about the cell's middle, with the steering switches beside them and the make-before-break drive in two blocks below. The source capacitor is two units back to back on that middle between the degeneration resistors, so that csp and csn each carry one bottom plate (10.97 and 10.99 fF extracted in vga1). The steering pair sits beside vga2, so the stage outputs run on short, thin tracks just above the VGAs and only slow nets cross to the integrator. The gain lines change while data arrives, so each runs on a track of its own with a vss track between it and the signal tracks, enters each stage at its middle, and passes both sides of every differential net alike (within 0.1 fF extracted). g0 also runs beside a vss track where it passes the steering gate of the offset loop, whose 10 kohm and 40 fF turned 3 fF of coupling into 20 mV glitches at the output. The picture is drawn from the built GDS by ``scripts/layoutplot.py``.
 
 .. image:: layout.png
 
 Testbenches
 -----------
 
-===========  ===============================================================================================================
-Testbench    What it runs and prints
-===========  ===============================================================================================================
-eye          two PRBS7 periods from the operating point at 20 uA, code 3 or the given code; opening ratio, filtered OTA 2 input
-ac           AC at every code; transimpedance, bandwidth, low-frequency corners, peaking, span and steps
-noise        .noise at every code; input-referred and output noise
-supply       20 ns transient at code 3; supply current including the bias reference
-offset       2 us transient per mismatch sample; output offset, and a failure on more than 1 mV of drift
-loops        loop gain of each loop at the given code, TIA peaking; phase margins and crossovers
-startup      1 us supply ramp with 20 uA, 35 us transient; largest output from 30 to 35 us, settling time
-data_offset  10 us of PRBS7 per mismatch sample; mean output over the last two periods
-op           operating point, one PRBS7 period at code 3 and one at code 0 (schematic); currents, margins, output range
-model        block runs at the corner, transistor power-up, the model in Icarus, at codes 0 and 3; model less transistor
-             transimpedance at 10 MHz, power-up time of the model and of the transistors
-===========  ===============================================================================================================
+================  ===============================================================================================================
+Testbench         What it runs and prints
+================  ===============================================================================================================
+eye               two PRBS7 periods from the operating point at 20 uA, code 3 or the given code; opening ratio, filtered OTA 2 input
+ac                AC at every code; transimpedance, bandwidth, low-frequency corners, peaking, span and steps
+noise             .noise at every code; input-referred and output noise
+supply            20 ns transient at code 3; supply current including the bias reference
+offset            2 us transient per mismatch sample; output offset, and a failure on more than 1 mV of drift
+loops             loop gain of each loop at the given code, TIA peaking; phase margins and crossovers
+startup           1 us supply ramp with 20 uA, 35 us transient; largest output from 30 to 35 us, settling time
+data_offset       10 us of PRBS7 per mismatch sample; mean output over the last two periods
+gain_change       20 uA DC, code 3 to 0, 0 to 3, then g0 alone, 12 us each; excursion, recovery, buffer output range, nbias move
+gain_change_data  the same changes under PRBS7, 2 us each, at ff_hot; buffer output range
+op                operating point, one PRBS7 period at codes 3, 0 and 2 (schematic); currents, switch drops, margins, output range
+model             block runs at the corner, transistor power-up, the model in Icarus, at codes 0 and 3; model less transistor
+                  transimpedance at 10 MHz, power-up time of the model and of the transistors
+================  ===============================================================================================================
 
 Every testbench instantiates rx_core and the buffer, feeds the gain pins through 1 kohm and the bias through a 10 Mohm, 0.2 pF source, loads each output with 200 fF, and models the photodiode as a current source with 300 fF across it behind 10 ohm. The wire between core and buffer is estimated at 20 fF per side in the buffer's schematic. Open items are listed in ``signoff/pending``.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the requirements alone, by working concrete cases through it at the worst corner. A second reading of the plan and the specification added one case (S1), a review of the first transistor circuit, run bench by bench on its schematic, added R1 to R8, and a review of the drawn core and the model added C1 to C6. C3 and C5 are built. C1, C2, C4 and C6 are not built yet and stand in ``signoff/pending``. Every fault below is built into the circuit, and each is covered by a testbench row or a recorded run. Unless stated otherwise, the results are from the extracted rx_core with the buffer schematic, in the run of ``signoff run signoff/habrix.toml`` whose table is in the README, and the margins are from ``make op`` on the schematic (``doc/operating_point.rst``).
+The plan was reviewed before design work against the requirements alone, by working concrete cases through it at the worst corner. A second reading of the plan and the specification added one case (S1), a review of the first transistor circuit, run bench by bench on its schematic, added R1 to R8, a review of the drawn core and the model added C1 to C6, and a review of the VGA repairs added V1 to V8. C3, C5, V1 to V5, V7 and V8 are built. C1, C2, C4 and C6 are not built yet and stand in ``signoff/pending``, and so does V6 with the later cases V9 to V13, which belong to the TIA pair and the limiting amplifier. Every fault below is built into the circuit, and each is covered by a testbench row or a recorded run. Unless stated otherwise, the results are from the extracted rx_core with the buffer schematic, in the run of ``signoff run signoff/habrix.toml`` whose table is in the README, and the margins are from ``make op`` on the schematic (``doc/operating_point.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ The plan was reviewed before design work against the requirements alone, by work
    * - D2
      - serious
      - A plain 5T OTA 1 rests about 1 V from its diode node and needs about 20 mV at its input, which eats the offset loop's range.
-     - The OTA 1 mirror is one finger of the sink over 20 times its resistor, so it rests balanced at the sink gate voltage.
+     - The OTA 1 mirror is one finger of the sink over 20 times its resistor, so it rests balanced at the sink gate voltage. For matching (V5) it is now 3 um by 6 um, the same w/l at 36 times the area.
      - offset row, 30 samples at five corners
      - Worst sample 6.1 mV (ss_cold). No sample ran the offset loop out of range.
    * - D3
@@ -150,7 +150,7 @@ The plan was reviewed before design work against the requirements alone, by work
      - Neither integrator is ideal. The OTA output conductance (0.51 uS for OTA 1, 0.23 uS for OTA 2 at tt) against gm of 9.0 uS and 15.0 uS limits the loop gain at 1 Hz to 13.2 dB (return) and 29.3 dB (offset). The return loop leaves an error at the TIA outputs that grows with the photocurrent, and the offset loop must absorb it. A model with ideal integrators would hide this.
      - The model carries each OTA's output conductance, measured at the held integrator node, and the light ramp through the model checks that integrator 2 stays inside its window from dark to 36 uA.
      - ``make ramp`` (model, tt, code 3), model_settling rows
-     - Integrator 2 moves from 0.99 V to 1.23 V over the ramp, inside its 0.63 V to 1.71 V window, and the output stays within 2.0 mV.
+     - Integrator 2 moves from 0.99 V to 1.23 V over the ramp, inside its 0.63 V to 1.71 V window, and the output stays within 2.0 mV. With the larger, filtered return OTA pair of V5 the return loop's gain at 1 Hz is 20.7 dB, and the same ramp moves integrator 2 only from 1.12 V to 1.20 V, with the output within 1.1 mV (``make ramp`` on commit b239bc4).
    * - M2
      - minor
      - The model's transimpedance is the product of block gains that the model testbench measures itself, so the model_transimpedance row cannot find an error in the transistors. It finds an error in the characterisation or in the model's signal path.
@@ -168,10 +168,52 @@ The plan was reviewed before design work against the requirements alone, by work
      - The bandwidth at the crossing of ff, 1.98 V, 85 C and high resistors and capacitors was 237 MHz on the extracted core, and it was listed as out of reach after three attempts that all retuned sizes.
      - Capacitive degeneration in both stages: a 72 fF MIM capacitor across the sources of each pair, switched in by NMOS devices while the stage's gain pin is high and out at the low setting, where it would peak the heavily degenerated stage.
      - ``make crossed``, bandwidth and eye_code0 rows, ac testbench peaks
-     - 262 MHz at that crossing and at least 310 MHz at every other crossing (``make crossed``, extracted). At the sign-off corners the bandwidth is at least 335 MHz (ss_hot, was 283 MHz), no code peaks above its 10 MHz value, and the eye at code 0 is at least 0.968 (ss_cold).
+     - 262 MHz at that crossing and at least 310 MHz at every other crossing (``make crossed``, extracted). After the gain-change repairs it is 271 MHz there, and at least 317 MHz elsewhere (``make crossed`` on commit b239bc4). At the sign-off corners the bandwidth is at least 353 MHz (ss_hot, was 283 MHz), no code peaks above its 10 MHz value, and the eye at code 0 is at least 0.955 (ss_cold).
    * - C5
      - serious
      - The noise row names no gain code, so it holds at every code. Codes 0 and 1 gave 441 nA and 298 nA at tt. Broken down by device (``make noise``), the stage-2 split tails set code 0 and the stage-1 split tails code 1, each putting about i_n RL on its stage output at the low setting.
      - At the low setting of each stage the switched part of each tail is turned off by its gate, and its share of the load current flows through two bleeder resistors into one common sink, whose noise is common mode. The pair runs on 100 uA (vga1) or 125 uA (vga2) of 300 uA there, at the same supply current. The lock holds noise rows at codes 0 to 2.
      - noise_code0 to noise_code2 rows, bleeder sink margins in the op table
      - 178, 158 and 80 nA at codes 0, 1 and 2 and 76 nA at code 3 (tt, extracted). Each bleeder sink keeps at least 79 mV over vdsat under data at code 0 (vga2, ss_cold, schematic), and every other margin of the op table stays at or above its aim.
+   * - V1
+     - serious
+     - A gain change from code 0 to code 3 while PRBS7 arrives pulled nbias down by 124 mV at ss_cold (144 mV at ff_hot) for about 1.5 us, because 1 um gate switches charged about 5 pF of switched-tail gate straight from nbias. The buffer outputs reached 0.97 V (ss_cold) and 1.50 V (ff_hot), and with 20 uA of DC light the output moved by 32 mV at tt and took 7.8 us to settle to 2 mV.
+     - The switched tails stay on with their gates on nbias. Drain switches steer their current into the pair's sources at the high setting and into the common bleeder node at the low setting, which also removed the two bleeder sinks. A gain-change testbench with rows at every corner.
+     - gain_change rows at five corners (excursion, recovery, buffer window, nbias), three mismatch samples at ss_cold, gain_change_data_high at ff_hot
+     - nbias moves by at most 4.3 mV from its rest (ss_hot), the output by at most 4.8 mV from its settled value (ss_cold), and it never leaves the 5 mV band for longer than the nanosecond-long switch edges at the five corners. The buffer outputs stay between 0.29 V (ss_cold) and 1.06 V (ff_hot) with DC light and reach 1.10 V at ff_hot with PRBS7. The three mismatch samples at ss_cold give -10.5 to -14.0 mV (all extracted, noiseless transient).
+   * - V2
+     - moderate
+     - The noise rows hold at tt, and code 0 gave 178 nA there but 217 nA at ff_hot, so 11 % of margin at tt leaves none at the fast hot corner.
+     - The datasheet gives the noise at every code at the five corners from .noise, beside the tt rows.
+     - noise testbench at every corner (``signoff sim``), datasheet gain-code table
+     - Code 0 gives 181 nA at tt and 219 (ff_hot) nA at its worst corner, code 1 164 nA and 191 (ff_hot) nA (extracted, datasheet gain-code table). Only the tt rows bind, and they are met.
+   * - V3
+     - minor
+     - The source capacitor's plates carried 8.4 and 10.0 fF, and g1 coupled 1.5 fF to v1p against 0.8 fF to v1n.
+     - Each source capacitor is two MIM units back to back, so that each side carries one bottom plate. The gain lines enter each stage at its middle and run under both output risers, with a vss track between them and the stage outputs. While the core was redrawn, g0 was found coupling 3.1 fF to the steering gate of the offset loop, which gave glitches of 17 to 22 mV at every gain change on the extracted core. A vss track now runs beside g0 and drops between the two risers.
+     - extracted capacitances, gain_change rows
+     - Extracted: csp and csn carry 10.97 and 10.99 fF in vga1, 10.99 fF each in vga2. g1 couples 0.45 and 0.44 fF to v1p and v1n, 0.26 fF to vop and von alike, and g0 couples 0.11 fF to the steering gate. The gain-change excursion at tt fell from 21.6 mV to 2.7 mV with the shield.
+   * - V4
+     - serious
+     - With the source-side switch on g1 and the bleeder-side switch on its inverse, both are open for the inverter's delay, the tail drains fall into triode and their gate-drain capacitance pulls nbias down by 10 to 20 mV again.
+     - Make-before-break drive from two NAND gates in each stage: the new path closes one slow-inverter delay (0 to 1) or two (1 to 0) before the old one opens. The bleeder switches open with the bleeder-side tail switches.
+     - gain_change nbias row at five corners
+     - nbias moves by 3.5 to 4.3 mV over the five corners on the extracted core, against 124 to 144 mV before, within the 10 mV row.
+   * - V5
+     - serious
+     - The offset loop's stored correction was wrong after a code change, because its g0 tracking degenerated the steering pair after C2 and g1 changed the stage-1 impedance at the injection point. Any g0 change stepped the output by about 0.7 times the offset ahead of the loop, and the crossover moved by 1.64 times between codes.
+     - The tracking acts ahead of C2. g0 cuts OTA 2's transconductance by 2.16 times (47 kohm more in each source), and g1 = 0 raises the steering pair's transconductance by 1.35 times (a switch across 2 kohm of its degeneration), the ratio that the vga1 bleeder takes from the stage-1 impedance. What remains on a g1 change is about 3.4 times the offset at the stage-1 input, so the return OTA's input pair is 160 um by 1 um behind a 50 kohm filter, and its mirror 3 um by 6 um.
+     - gain_change rows with three samples at ss_cold, ``make gainchange`` (30 samples), loops testbench crossovers at every code
+     - The offset loop crosses over within 1 % between codes at tt and within 10 % at ff_hot (46.8 to 51.3 kHz), against 1.64 times before (loops, extracted). The model's steering gain per volt on C2 differs by 0.2 % between the two levels of g1 at tt. Over 30 samples at ss_cold (``make gainchange``, extracted) the return OTA's offset has a sigma of 1.2 mV, and the excursion spans -23.5 to 42.3 mV with 7 of 30 samples beyond 20 mV, the largest taking 5.4 us to come back within 5 mV. The three samples of the CI row give -10.5 to -14.0 mV. The remaining spread comes mostly from vga1's and vga2's own mismatch (``doc/notes.rst``), and it stays in ``signoff/pending``.
+   * - V7
+     - moderate
+     - Drain switches copied from the 10 um bleeder switches would leave the vga1 tails about 33 mV above vdsat at ss_cold, and at g1 = 0 the sources lose about 50 fF of tail drain, which the low-gain compensation was tuned against.
+     - 24 um nfet_01v8_lvt switches in vga1 and 16 um in vga2. The low-gain compensation across the vga1 loads is removed, since the steered tails take their drain capacitance off the sources at the low setting.
+     - ``make op`` (switch drops, steered-tail margins at codes 3, 0 and 2), ac testbench peaks at every code
+     - The vga1 steering switches take 7.1 mV at ss_cold and the vga1 steered tails keep 55 mV over vdsat there, the vga2 switches 10.6 to 16.1 mV with at least 86 mV left (``make op``, schematic). The steered tails keep 100 mV (vga1, code 0), 75 mV (vga2, code 0) and 68 mV (vga2, code 2) at ss_cold. No code peaks above its 10 MHz value at any corner, and codes 0 and 1 keep at least 408 MHz of bandwidth (ac, extracted).
+   * - V8
+     - moderate
+     - The gain-change testbench was costed at 1 CPU minute a run, where two settles of 15 to 25 us with sub-nanosecond steps take about 3.
+     - DC light instead of data for the rows, a 5 ns largest step with ``trtol=0.5``, 12 us holds, and one shorter data run at ff_hot.
+     - CI time
+     - The gain_change testbench takes about 60 s a run on the extracted core, eight runs a whole sign-off run, and the data run at ff_hot takes about 370 s. CI time in the README.

@@ -149,3 +149,38 @@ Planted tail fault left the tail open
 
 The first version of the narrow-tail fault changed only the width of OTA 2's tail in the layout. The shorter drain diffusion then ended below the via at 12.2 um, so LVS found the tail net open rather than the narrow device. The fault's patch also moves the drain via and its wire down to 7.04 um, and the patched layout matches the patched schematic in LVS.
 
+
+Bias collapse on a gain change
+------------------------------
+
+A gain change from code 0 to code 3 pulled nbias down by 124 mV at ss_cold and recovered over about 1.5 us, and with 20 uA of DC light the output moved by 32 mV at tt and took 7.8 us to settle to 2 mV. The switched tails were turned on and off at their gates, so 1 um switches charged about 5 pF of tail gate straight from nbias, which also biases the buffer and both OTAs. The switched tails now stay on with their gates on nbias, and drain switches steer their current into the pair's sources at the high setting and into the common bleeder node at the low setting. This also removed the two bleeder sinks. The switches are driven make-before-break from two NAND gates, so that the tail drains never float. The same change now moves nbias by 3.2 mV at ss_cold and the output by 3.6 mV (gain_change, schematic).
+
+Low-gain compensation after the tail steering
+---------------------------------------------
+
+The 50 fF capacitor that was switched across the vga1 loads at g1 = 0 put a pole on the zero of the switched tails' drain capacitance at the sources. With the steered tails that capacitance leaves the sources at the low setting, and the compensation alone cut the bandwidth at codes 0 and 1 from about 600 MHz to 387 MHz at tt. Without it codes 0 and 1 peak by at most 0.14 dB (ss_cold, schematic), so the capacitor and its two PMOS switches were removed.
+
+OTA 2 tail headroom with switched degeneration
+----------------------------------------------
+
+The first gain tracking ahead of C2 added 52 kohm in series with each source of OTA 2 at g0 = 1, on top of 26 kohm. Its 2.5 uA per side then dropped 0.2 V, and the tail kept only 32 mV above vdsat at ss_cold. The always-in part is now 22 kohm and the switched part 47 kohm, so gm is 20.5 uS at g0 = 0 (gm/Itail 4.1 per volt) and 9.5 uS at g0 = 1, and the tail keeps 62 mV (make op, schematic). The offset loop crosses over at 57 kHz at every code at tt.
+
+Gain-change step from the return loop's offset
+----------------------------------------------
+
+With the tracking ahead of C2, a change of g1 still steps the output by about 3.4 times the offset at the stage-1 input, because stage 1 amplifies that offset by a gain that g1 sets. Over 30 mismatch samples at ss_cold the return OTA's offset, which the return loop leaves between vt and vd, had a sigma of 3.5 mV, and the excursion reached 62 mV (schematic). A mirror of 3 um by 6 um instead of one 0.5 um finger brought the sigma to 3.0 mV, so the pfet_01v8_lvt pair dominated. A pair of 80 um by 1 um gave 1.7 mV but loaded the TIA outputs and peaked the TIA by 1.3 dB at ss_cold. The pair is now 160 um by 1 um behind a 50 kohm filter per side, near 3 MHz, which keeps its capacitance off vt and vd. Its sigma is 1.45 mV on the schematic and 1.2 mV on the extracted core (30 samples at ss_cold), the TIA does not peak, and the return loop keeps 95 deg of phase margin. The filter also keeps the data at the TIA outputs out of the OTA, and the mean output under PRBS7 now moves by at most 0.17 mV from the same sample's offset without data, against 4.4 to 5.5 mV before (data_offset, ss_cold, extracted). What remains of the excursion over mismatch was broken down by turning the mismatch off in one block at a time (a local ``MC_MM_SWITCH=0`` in a scratch copy of its subcircuit, 30 samples at ss_cold, schematic). The 0 to 3 excursion had a sigma of 13.5 mV with every block drawn. It fell to 9.9 mV with vga1 matched, to 12.1 mV with vga2 matched, to 7.5 mV with vga1 and the return loop matched, and did not move with the TIA pair or the offset loop matched. So about 9 mV of it comes from vga1 (its pair, loads, bleeders and tails, which were not separated), about 6 mV from vga2, whose own offsets at its output change with g0, and about 5 mV from the return OTA. Lowering the vga1 share needs larger pair devices or wider resistors on the stage-1 nodes, which would load them where the crossed-corner bandwidth keeps about 8 % of margin (271 MHz against 250 MHz, make crossed on commit b239bc4), and it was not attempted.
+
+Time step at the switch edges
+-----------------------------
+
+The gain-change excursion moved by 5 % between runs at 5 ns, 1 ns and 0.2 ns of largest step, against a run at 50 ps, because ngspice's default truncation tolerance steps over the switch drive. The peak lasts under a nanosecond. With ``trtol=0.5`` in the testbench, a 5 ns largest step agrees with the 50 ps run within 0.3 % and the run takes about 15 s on the schematic. Runs outside signoff without its start-up file gave a different answer altogether, because the kit's devices need ngspice's HSPICE compatibility (``ngbehavior=hsa``), which signoff sets, so every comparison here was run under signoff's settings.
+
+Holds too short for mismatch
+----------------------------
+
+With 8 us between gain changes, one of 30 mismatch samples at ss_cold had not settled by the end of a hold (1.35 mV of drift over the last 1 us), and the figure script refused it. A step of tens of mV needs about four time constants of the 57 kHz offset loop, so the holds are now 12 us.
+
+Gain-line coupling on the drawn core
+------------------------------------
+
+The first drawing of the new stages gave glitches of 17 to 28 mV at every gain change on the extracted core (gain_change, tt and all five corners of a whole run), against 3 mV on the schematic. The gain pins swing rail to rail in about 100 ps, and the extracted netlist showed them coupling unequally to the two sides of several differential nodes: g1 1.05 fF to the vga1 sp against 0.36 fF to sn, g1 1.64 fF to von against nothing to vop, and the NAND outputs up to 0.5 fF more to one tail drain than the other. Balancing those to within 0.1 fF changed little. The cause was g0, which ran beside the steering gate of the offset loop and coupled 3.1 fF into it, both on a top-band track next to refg and on a riser beside the gate riser. The gate node sits behind 10 kohm with about 40 fF, so each g0 edge moved it by over 100 mV for half a nanosecond, and the steering pair put that on the stage-1 outputs. A vss track under g0 that drops between the two risers brings the coupling to 0.11 fF, and the excursion at tt to 2.7 mV (extracted).

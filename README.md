@@ -1,6 +1,6 @@
 # Habrix
 
-Habrix is the receiver front end of a short-reach optical link in SKY130. It turns a photodiode current into a differential voltage with DC coupling all the way, with no coupling capacitor. A shunt-feedback inverter TIA and a matched dummy TIA form a pseudo-differential pair. A two-stage degenerated VGA sets four gains about 6.3 dB apart, and source followers drive the output pins. At its low setting each VGA stage runs its pair on part of its tail current and carries the rest of its load current through a bleeder into one common sink, so that the split tails' noise stays below the specification's limit at every gain code. Two gm-C integrators keep the output centred: the return loop sinks the average photocurrent at the TIA input, and the offset loop steers current into the stage-1 loads. The offset loop's steering gain drops by nearly the stage-2 step whenever g0 raises stage 2, so its crossover moves by at most 1.64 times between gain codes, most of that from the bleeder of stage 1. The core is drawn in Magic from the kit's device generators, and every row is held on its extracted netlist. A real-number SystemVerilog model, whose parameters come from block simulations of the extracted core at the same corner, stands in for the transistors in long records.
+Habrix is the receiver front end of a short-reach optical link in SKY130. It turns a photodiode current into a differential voltage with DC coupling all the way, with no coupling capacitor. A shunt-feedback inverter TIA and a matched dummy TIA form a pseudo-differential pair. A two-stage degenerated VGA sets four gains about 6.3 dB apart, and source followers drive the output pins. At its low setting each VGA stage runs its pair on part of its tail current and steers the rest of its tail current, at the drains, into a common node fed by two bleeder resistors from the loads, so that the split tails' noise stays below the specification's limit at every gain code. The tail gates never switch, so a gain change while data arrives draws no charge from the shared bias line. Two gm-C integrators keep the output centred: the return loop sinks the average photocurrent at the TIA input, and the offset loop steers current into the stage-1 loads. The offset loop tracks the gain code ahead of its capacitor: g0 cuts its OTA's transconductance as stage 2 gains, and g1 raises its steering gain as the stage-1 bleeder lowers the impedance where the correction is injected. A voltage on the capacitor therefore makes the same correction at every code, and the loop crosses over at the same frequency at every code within 10 %. The core is drawn in Magic from the kit's device generators, and every row is held on its extracted netlist. A real-number SystemVerilog model, whose parameters come from block simulations of the extracted core at the same corner, stands in for the transistors in long records.
 
 ```
  photodiode         +---------------- rx_core (drawn, layout/) -----------------------+
@@ -17,46 +17,53 @@ The circuits are hand-written SPICE in `circuits/`, one block a file. The model 
 
 ## Results
 
-Every figure below comes from the whole run of `signoff run signoff/habrix.toml --release` that `make release` made on commit 8d9769e (the release record below). It runs the same rows as the sign-off step of `make test`. The testbench rows run on the netlist that Magic extracts from the drawn rx_core, with capacitance, and the buffer's schematic. The two model rows come from the model in Icarus Verilog with parameters from block simulations of that same netlist, and compare it with the transistors. signoff itself calls a row met "on the schematic" while any cell of its testbench is a schematic, and every testbench holds the buffer, so the Source column names each cell. The noise rows hold at every gain code, and their stretch rows (120 nA) gate nothing. "Worst" is the figure nearest its limit over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where a row asks, the gain codes and mismatch samples.
+Every figure below comes from the whole run of `signoff run signoff/habrix.toml` on the design of commit b239bc4, which ended SIGNOFF PASS. It runs the same rows as the sign-off step of `make test`. The testbench rows run on the netlist that Magic extracts from the drawn rx_core, with capacitance, and the buffer's schematic. The two model rows come from the model in Icarus Verilog with parameters from block simulations of that same netlist, and compare it with the transistors. signoff itself calls a row met "on the schematic" while any cell of its testbench is a schematic, and every testbench holds the buffer, so the Source column names each cell. The noise rows hold at every gain code, and their stretch rows (120 nA) gate nothing. The gain_change rows are the project's own, since the specification names no gain change. "Worst" is the figure nearest its limit over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where a row asks, the gain codes and mismatch samples.
 
 <!-- generated by scripts/results.tcl from build/signoff/habrix/spec/table.md, the table of the last signoff run signoff/habrix.toml -->
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| vertical eye opening at eye centre over the mean difference between ones and zeros, typical corner | at least 0.6 | 0.98588 | tt | extracted rx_core, schematic buffer | met |
-| vertical eye opening at eye centre over the mean difference between ones and zeros | at least 0.6 | 0.96354 | ss_cold | extracted rx_core, schematic buffer | met |
-| transimpedance at maximum gain, 10 MHz | at least 78 dBohm | 79.541 dBohm | ff_hot | extracted rx_core, schematic buffer | met |
-| -3 dB bandwidth at maximum gain, against the transimpedance at 10 MHz | at least 250 MHz | 334.81 MHz | ss_hot | extracted rx_core, schematic buffer | met |
-| low-frequency corner set by the two loops, gain code 0 | at most 150 kHz | 86.451 kHz | ff_cold | extracted rx_core, schematic buffer | met |
-| low-frequency corner set by the two loops, gain code 1 | at most 150 kHz | 90.562 kHz | ff_cold | extracted rx_core, schematic buffer | met |
-| low-frequency corner set by the two loops, gain code 2 | at most 150 kHz | 96.203 kHz | ff_cold | extracted rx_core, schematic buffer | met |
-| low-frequency corner set by the two loops, gain code 3 | at most 150 kHz | 102.1 kHz | ff_cold | extracted rx_core, schematic buffer | met |
-| residual differential offset at the buffer output after settling, untrimmed, every mismatch sample | at least -20, at most 20 mV | -6.1214 mV | ss_cold sample 3 | extracted rx_core, schematic buffer | met |
-| transimpedance at code 3 over code 0 at 10 MHz | at least 18 dB | 18.569 dB | ff_hot | extracted rx_core, schematic buffer | met |
-| code 1 over code 0 at 10 MHz; the minimum also makes the steps monotonic | at least 4.5, at most 7.5 dB | 6.8941 dB | ss_hot | extracted rx_core, schematic buffer | met |
-| code 2 over code 1 at 10 MHz | at least 4.5, at most 7.5 dB | 5.2759 dB | ff_hot | extracted rx_core, schematic buffer | met |
-| code 3 over code 2 at 10 MHz | at least 4.5, at most 7.5 dB | 6.9022 dB | ss_hot | extracted rx_core, schematic buffer | met |
-| input-referred noise at maximum gain (code 3), 1 kHz to 250 MHz, from .noise: output noise over the transimpedance at 10 MHz | at most 200 nA | 76.15 nA | tt | extracted rx_core, schematic buffer | met |
-| input-referred noise at maximum gain (code 3), stretch goal | at most 120 nA | 76.15 nA | tt | extracted rx_core, schematic buffer | met (stretch) |
-| input-referred noise at gain code 0, 1 kHz to 250 MHz, from .noise: output noise over the transimpedance at 10 MHz | at most 200 nA | 178.2 nA | tt | extracted rx_core, schematic buffer | met |
-| input-referred noise at gain code 1, 1 kHz to 250 MHz, from .noise: output noise over the transimpedance at 10 MHz | at most 200 nA | 158 nA | tt | extracted rx_core, schematic buffer | met |
-| input-referred noise at gain code 2, 1 kHz to 250 MHz, from .noise: output noise over the transimpedance at 10 MHz | at most 200 nA | 80.207 nA | tt | extracted rx_core, schematic buffer | met |
-| input-referred noise at gain code 0, stretch goal | at most 120 nA | 178.2 nA | tt | extracted rx_core, schematic buffer | missed (stretch) |
-| input-referred noise at gain code 1, stretch goal | at most 120 nA | 158 nA | tt | extracted rx_core, schematic buffer | missed (stretch) |
-| input-referred noise at gain code 2, stretch goal | at most 120 nA | 80.207 nA | tt | extracted rx_core, schematic buffer | met (stretch) |
-| current from vdd plus the bias reference, from a transient | at most 10 mA | 3.4424 mA | tt | extracted rx_core, schematic buffer | met |
-| phase margin of the average-photocurrent return loop, every gain code | at least 60 deg | 101.63 deg | ff_cold gain=2 | extracted rx_core, schematic buffer | met |
-| phase margin of the VGA offset loop, every gain code | at least 60 deg | 86.788 deg | ss_cold gain=3 | extracted rx_core, schematic buffer | met |
-| peaking of the TIA's own response over its value at 10 MHz, every gain code | at most 1 dB | 0.38697 dB | ss_cold gain=2 | extracted rx_core, schematic buffer | met |
-| largest differential output offset from 30 to 35 us after a 1 us supply ramp with 20 uA of photocurrent, transistors | at least -20, at most 20 mV | -1.4353 mV | ss_hot | extracted rx_core, schematic buffer | met |
-| the model's transimpedance at 10 MHz less the transistors', at the lowest and highest gain code | at least -0.5, at most 0.5 dB | -0.0078 dB | ss_hot gain=0 | model, parameters from extracted rx_core, schematic buffer | met |
-| time from power-up until both loops hold the output offset within 20 mV, in the model, at the lowest and highest gain code | at most 30 us | 20.34 us | ss_cold gain=0 | model, parameters from extracted rx_core, schematic buffer | met |
-| mean differential output over the last two PRBS7 periods of a 10 us run, with the offset loop settled on live data | at least -20, at most 20 mV | -10.981 mV | ss_cold sample 3 | extracted rx_core, schematic buffer | met |
-| prbs7 eye at the lowest gain code, where stage 1 peaks most at the slow corners | at least 0.6 | 0.968 | ss_cold code=0 | extracted rx_core, schematic buffer | met |
+| vertical eye opening at eye centre over the mean difference between ones and zeros, typical corner | at least 0.6 | 0.99252 | tt | extracted rx_core, schematic buffer | met |
+| vertical eye opening at eye centre over the mean difference between ones and zeros | at least 0.6 | 0.98792 | ss_hot | extracted rx_core, schematic buffer | met |
+| transimpedance at maximum gain, 10 MHz | at least 78 dBohm | 79.528 dBohm | ff_hot | extracted rx_core, schematic buffer | met |
+| -3 dB bandwidth at maximum gain, against the transimpedance at 10 MHz | at least 250 MHz | 352.62 MHz | ss_hot | extracted rx_core, schematic buffer | met |
+| low-frequency corner set by the two loops, gain code 0 | at most 150 kHz | 93.913 kHz | ff_cold | extracted rx_core, schematic buffer | met |
+| low-frequency corner set by the two loops, gain code 1 | at most 150 kHz | 92.904 kHz | ff_cold | extracted rx_core, schematic buffer | met |
+| low-frequency corner set by the two loops, gain code 2 | at most 150 kHz | 93.537 kHz | ff_cold | extracted rx_core, schematic buffer | met |
+| low-frequency corner set by the two loops, gain code 3 | at most 150 kHz | 92.484 kHz | ff_cold | extracted rx_core, schematic buffer | met |
+| residual differential offset at the buffer output after settling, untrimmed, every mismatch sample | at least -20, at most 20 mV | 6.6075 mV | ss_cold sample 7 | extracted rx_core, schematic buffer | met |
+| transimpedance at code 3 over code 0 at 10 MHz | at least 18 dB | 18.553 dB | ff_hot | extracted rx_core, schematic buffer | met |
+| code 1 over code 0 at 10 MHz; the minimum also makes the steps monotonic | at least 4.5, at most 7.5 dB | 6.8771 dB | ss_hot | extracted rx_core, schematic buffer | met |
+| code 2 over code 1 at 10 MHz | at least 4.5, at most 7.5 dB | 5.2979 dB | ff_hot | extracted rx_core, schematic buffer | met |
+| code 3 over code 2 at 10 MHz | at least 4.5, at most 7.5 dB | 6.8798 dB | ss_hot | extracted rx_core, schematic buffer | met |
+| input-referred noise at maximum gain (code 3), 1 kHz to 250 MHz, from .noise: output noise over the transimpedance at 10 MHz | at most 200 nA | 76.449 nA | tt | extracted rx_core, schematic buffer | met |
+| input-referred noise at maximum gain (code 3), stretch goal | at most 120 nA | 76.449 nA | tt | extracted rx_core, schematic buffer | met (stretch) |
+| input-referred noise at gain code 0, 1 kHz to 250 MHz, from .noise: output noise over the transimpedance at 10 MHz | at most 200 nA | 180.56 nA | tt | extracted rx_core, schematic buffer | met |
+| input-referred noise at gain code 1, 1 kHz to 250 MHz, from .noise: output noise over the transimpedance at 10 MHz | at most 200 nA | 164.06 nA | tt | extracted rx_core, schematic buffer | met |
+| input-referred noise at gain code 2, 1 kHz to 250 MHz, from .noise: output noise over the transimpedance at 10 MHz | at most 200 nA | 79.248 nA | tt | extracted rx_core, schematic buffer | met |
+| input-referred noise at gain code 0, stretch goal | at most 120 nA | 180.56 nA | tt | extracted rx_core, schematic buffer | missed (stretch) |
+| input-referred noise at gain code 1, stretch goal | at most 120 nA | 164.06 nA | tt | extracted rx_core, schematic buffer | missed (stretch) |
+| input-referred noise at gain code 2, stretch goal | at most 120 nA | 79.248 nA | tt | extracted rx_core, schematic buffer | met (stretch) |
+| current from vdd plus the bias reference, from a transient | at most 10 mA | 3.4414 mA | tt | extracted rx_core, schematic buffer | met |
+| phase margin of the average-photocurrent return loop, every gain code | at least 60 deg | 94.524 deg | ff_hot gain=2 | extracted rx_core, schematic buffer | met |
+| phase margin of the VGA offset loop, every gain code | at least 60 deg | 87.172 deg | ss_cold gain=1 | extracted rx_core, schematic buffer | met |
+| peaking of the TIA's own response over its value at 10 MHz, every gain code | at most 1 dB | 0.10817 dB | ss_cold gain=2 | extracted rx_core, schematic buffer | met |
+| largest differential output offset from 30 to 35 us after a 1 us supply ramp with 20 uA of photocurrent, transistors | at least -20, at most 20 mV | -2.8316 mV | ss_hot | extracted rx_core, schematic buffer | met |
+| the model's transimpedance at 10 MHz less the transistors', at the lowest and highest gain code | at least -0.5, at most 0.5 dB | 0.0011 dB | ff_cold gain=3 | model, parameters from extracted rx_core, schematic buffer | met |
+| time from power-up until both loops hold the output offset within 20 mV, in the model, at the lowest and highest gain code | at most 30 us | 24.39 us | ss_hot gain=3 | model, parameters from extracted rx_core, schematic buffer | met |
+| mean differential output over the last two PRBS7 periods of a 10 us run, with the offset loop settled on live data | at least -20, at most 20 mV | -5.9288 mV | ss_cold sample 3 | extracted rx_core, schematic buffer | met |
+| prbs7 eye at the lowest gain code, where stage 1 peaks most at the slow corners | at least 0.6 | 0.95508 | ss_cold code=0 | extracted rx_core, schematic buffer | met |
+| largest move of the differential output from its settled value after a gain change (3 to 0, 0 to 3, 3 to 2) with 20 uA of dc light, noiseless transient | at least -20, at most 20 mV | 4.842 mV | ss_cold | extracted rx_core, schematic buffer | met |
+| time after each gain change until the differential output stays within 5 mV of its settled value, noiseless transient | at most 5 us | 0 us | tt | extracted rx_core, schematic buffer | met |
+| lowest buffer output over the gain changes, the bottom of the limiter's input window | at least 0.2 V | 0.2923 V | ss_cold | extracted rx_core, schematic buffer | met |
+| highest buffer output over the gain changes, the top of the limiter's input window | at most 1.2 V | 1.062 V | ff_hot | extracted rx_core, schematic buffer | met |
+| largest move of nbias at the VGA tail gates from its rest over the gain changes | at most 10 mV | 4.308 mV | ss_hot | extracted rx_core, schematic buffer | met |
+| the gain-change excursion with mismatch, noiseless transient | at least -20, at most 20 mV | -14.04 mV | ss_cold sample 3 | extracted rx_core, schematic buffer | met |
+| highest buffer output over the same gain changes under PRBS7 data, noiseless transient | at most 1.2 V | 1.102 V | ff_hot | extracted rx_core, schematic buffer | met |
 <!-- end of generated table -->
 
 The drawn core alone is held by `signoff run signoff/rx_core.toml`: zero errors in the kit's KLayout DRC deck and in Magic's full rules, an LVS match against circuits/rx_core.sp, its extracted netlist, and the bandwidth row (335 MHz at ss_hot, the same testbench and netlist as above). Its last run ended SIGNOFF PASS, with the planted layout fault (the dummy TIA strapped to the wrong vga1 input) caught by LVS.
 
-Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints. Every row of both configurations is met. Still open are the repairs C1, C2, C4 and C6 of the design review (matched TIA inputs with a supply-rejection row, the model compared with the transistors where nothing was fitted, and the return loop's range to 60 uA of light), and the limiting amplifier with its CMOS outputs, loss-of-signal detection and squelch. The crossed corners of `make crossed` are not part of CI. They meet every row, and the one design aim that they miss (the window of integrator 1 at fs_low_hot, which no limit sets) is listed in `signoff/pending` too.
+Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints. Every row of both configurations is met. Still open are the repairs C1, C2, C4 and C6 of the design review (matched TIA inputs with a supply-rejection row, the model compared with the transistors where nothing was fitted, and the return loop's range to 60 uA of light), the dummy's own return pin vpd (V6), and the limiting amplifier with its CMOS outputs, loss-of-signal detection and squelch. The gain-change excursion meets its rows at every corner and at three mismatch samples, but over 30 samples at ss_cold (`make gainchange`) 7 exceed 20 mV, and that spread is listed too. The crossed corners of `make crossed` are not part of CI. Their last run, on commit b239bc4, meets every row at every crossing, with 271 MHz of bandwidth at the worst one, and every operating-point margin its aim.
 
 ## Use
 
@@ -73,6 +80,7 @@ Both commands install what they need from the distribution where it is missing (
 | `make ramp` | after `make model`, a 1 ms light ramp from dark to 36 uA through the model at code 3 (results in doc/datasheet.rst) |
 | `make op` | the operating-point table `doc/operating_point.rst`, all five corners on the schematic |
 | `make noise` | the output noise at tt broken down by device at every gain code, fingers of one drawn device together, into build/noise_breakdown.txt |
+| `make gainchange` | the gain-change testbench over 30 mismatch samples at ss_cold, into build/gainchange.log (results in doc/datasheet.rst) |
 | `make crossed` | the crossed corners, once, into `doc/crossed_corners.rst` |
 | `make plots` | the datasheet curves in `doc/` |
 | `make results` | copies the table of the last sign-off run into this file |
@@ -80,7 +88,7 @@ Both commands install what they need from the distribution where it is missing (
 
 The layout picture `doc/layout.png` is drawn by `$PYTHON_EXE scripts/layoutplot.py`, which needs the klayout module.
 
-There is no logic in Habrix. The gain pins drive the VGA switches through one inverter, so the specification's logic rows (a self-checking bench, a reset test and the OpenROAD flow) do not apply, and there is no logic fault.
+There is no logic in Habrix in the specification's sense. The gain pins drive the VGA switches through a few static CMOS gates in each stage (an inverter pair, a delay of two inverters and two NAND gates for the make-before-break drive), and the offset loop's switches through one inverter each. There is no clocked logic, memory or state, so the specification's logic rows (a self-checking bench, a reset test and the OpenROAD flow) do not apply, and there is no logic fault. The gates are transistors in the core's schematic and layout, and every testbench simulates them.
 
 ## Tools
 
@@ -100,7 +108,7 @@ CI (`.ci/run`) installs the distribution packages, checks that every tool is pre
 
 ## Release record
 
-The verdict of each configuration's last `make release`. Only SIGNOFF PASS is signed off.
+The verdict of each configuration's last `make release`. Only SIGNOFF PASS is signed off. The last release predates the gain-change repairs, and no release has been cut since, because `signoff/pending` holds parts that are not built.
 
 <!-- generated by scripts/release.tcl from the logs of make release -->
 | Configuration | Date | Commit | Verdict |
