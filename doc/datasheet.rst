@@ -62,6 +62,8 @@ Code  g1  g0  Transimpedance at 10 MHz, tt (dBohm)      Bandwidth, tt (MHz)    I
 
 The noise is the output noise from 1 kHz to 250 MHz (``.noise``) over the transimpedance at 10 MHz, and the specification's 200 nA holds at every code. Each stage runs its pair on part of its tail current at its low setting (100 uA in vga1, 125 uA in vga2, against 300 uA). The rest of the tail current is steered at the drains into a common node, which two bleeder resistors feed from the loads, because a split tail's noise leaves a heavily degenerated pair almost whole while the common node's noise reaches both outputs alike. The supply current is the same at every code. ``make noise`` lists the largest contributions by device at every code. The receiver's sensitivity is set at code 3.
 
+.. image:: transimpedance_tt.png
+
 The specification holds the noise at the typical corner. At the other corners the noise testbench gives the following (``signoff sim signoff/habrix.toml noise --corner``, extracted, on the design of commit b239bc4). Code 0 exceeds 200 nA at ff_hot, where the tails' noise rises and the transimpedance falls.
 
 =======  =============  =============  =============  =============
@@ -77,7 +79,7 @@ ff_hot   219            191            92             87
 Gain changes
 ------------
 
-The gain pins may change while data arrives. No tail gate switches: the steered part of each stage's tail current moves between the pair's sources and the bleeder node through drain switches, which a make-before-break drive closes before the old path opens, so nbias, which also biases the buffer and both integrators, moves by a few mV. The offset loop's correction stays right across a change, because its gain tracking acts ahead of C2. What is left is a step of about 3.4 times the offset at the stage-1 input when g1 rises (about 1.6 times when it falls), which the offset loop removes at its crossover of about 50 kHz, and glitches of a few nanoseconds at the switch edges. The gain_change testbench holds 20 uA of DC light and changes the code from 3 to 0 and back with both pins together, then g0 alone to code 2, each held 12 us. Figures from the whole run of ``signoff run signoff/habrix.toml`` on commit b239bc4 (extracted, noiseless transient):
+The gain pins may change while data arrives. No tail gate switches: the steered part of each stage's tail current moves between the pair's sources and the bleeder node through drain switches, which a make-before-break drive closes before the old path opens, so nbias, which also biases the buffer and both integrators, moves by a few mV. The offset loop's correction stays right across a change, because its gain tracking acts ahead of C2. What is left is a step of about 3.4 times the offset at the stage-1 input on a change from code 0 to code 3 (about 1.6 times from code 3 to code 0), which the offset loop removes at its crossover of about 50 kHz, and glitches of a few nanoseconds at the switch edges. The gain_change testbench holds 20 uA of DC light and changes the code from 3 to 0 and back with both pins together, then g0 alone to code 2, each held 12 us. Figures from the whole run of ``signoff run signoff/habrix.toml`` on commit b239bc4 (extracted, noiseless transient):
 
 =======  ==============  ==========================  ========================  ===============
 Corner   Excursion (mV)  Recovery within 5 mV (us)   Buffer outputs (V)        nbias move (mV)
@@ -91,9 +93,7 @@ ff_hot   2.4             0                           0.96 to 1.06              4
 
 The excursion is the largest move of the differential output after a change from its settled value at the new code, and the recovery the time until it stays within 5 mV. With PRBS7 at 400 Mb/s and the same changes held 2 us each, the buffer outputs reach 1.10 V at ff_hot (gain_change_data), inside the 0.2 V to 1.2 V that a following stage is planned to take.
 
-Mismatch widens the excursion. The three samples of the CI row at ss_cold give -10.5, -5.8 and -14.0 mV. Over 30 samples at ss_cold (``make gainchange``, extracted, on commit b239bc4) it spans -23.5 to 42.3 mV with a sigma of 17.6 mV, and 7 of the 30 samples exceed 20 mV, the largest at the change from code 0 to code 3. The recovery reaches 5.4 us in one sample (3.9 us in the next worst). The return OTA's offset, which a change of g1 amplifies, has a sigma of 1.2 mV there. Most of the rest comes from the VGA stages' own mismatch (``notes.rst``).
-
-.. image:: transimpedance_tt.png
+Mismatch widens the excursion. The three samples of the CI row at ss_cold give -10.5, -5.8 and -14.0 mV. Over 30 samples at ss_cold (``make gainchange``, extracted, on commit b239bc4) it spans -23.5 to 42.3 mV with a sigma of 17.6 mV, and 7 of the 30 samples exceed 20 mV, the largest at the change from code 0 to code 3. The recovery reaches 5.4 us in one sample (4.3 us in the next worst). The return OTA's offset, which a change of g1 amplifies, has a sigma of 1.2 mV there. Most of the rest comes from the VGA stages' own mismatch (``notes.rst``).
 
 Electrical characteristics
 --------------------------

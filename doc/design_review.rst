@@ -216,4 +216,4 @@ The plan was reviewed before design work against the requirements alone, by work
      - The gain-change testbench was costed at 1 CPU minute a run, where two settles of 15 to 25 us with sub-nanosecond steps take about 3.
      - DC light instead of data for the rows, a 5 ns largest step with ``trtol=0.5``, 12 us holds, and one shorter data run at ff_hot.
      - CI time
-     - The gain_change testbench takes about 60 s a run on the extracted core, eight runs a whole sign-off run, and the data run at ff_hot takes about 370 s. CI time in the README.
+     - The gain_change testbench takes about 60 s a run on the extracted core, eight runs a whole sign-off run, and the data run at ff_hot takes about 370 s. ``make test`` took 1779 s on a clean clone of f95cfc8, against 1808 s and 2042 s before.

@@ -104,7 +104,7 @@ There is no logic in Habrix in the specification's sense. The gain pins drive th
 | gnuplot | pictures |
 | GNU make, patch | build, and the planted faults that signoff applies |
 
-CI (`.ci/run`) installs the distribution packages, checks that every tool is present, runs `make test` and prints `signoff/pending`. On a clean clone of e319b90 with an empty HOME, `make test` took 1808 s on 8 cores. In signoff/habrix.toml the specification rows took 1221 s on the extracted core, with the model testbench, and the two circuit faults 521 s. Both configurations ended SIGNOFF PASS, and the results table of that run equals the one above. The VGA stages' switched tails and bleeders added 84 devices to the extracted core (432 against 348), and the run took about 8 minutes longer than the 1090 s to 1309 s before them.
+CI (`.ci/run`) installs the distribution packages, checks that every tool is present, runs `make test` and prints `signoff/pending`. On a clean clone of f95cfc8 with an empty HOME, `make test` took 1779 s on 8 cores, and 235 Tcl tests passed. In signoff/habrix.toml the specification rows took 1304 s on the extracted core, with the model and gain-change testbenches, and the two circuit faults 417 s. Both configurations ended SIGNOFF PASS, and the results table of that run equals the one above. Before the gain-change testbenches the same step took 1808 s and 2042 s in two clean-clone runs, so the new testbenches, about 8 CPU minutes with DC light and 6 with data, fit within the run-to-run spread.
 
 ## Release record
 
