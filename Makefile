@@ -63,7 +63,8 @@ noise: tools all
 # gain changes over 30 mismatch samples at ss_cold, too many for ci
 gainchange: tools all
 	$(SIGNOFF) sim signoff/habrix.toml gain_change --corner ss_cold --samples 30 | tee build/gainchange.log
-	grep -q '^row gain_change_excursion_mismatch, ' build/gainchange.log
+	grep -Eq '^row gain_change_excursion_mismatch, (met|missed) ' build/gainchange.log
+	! grep -q 'runs failed' build/gainchange.log
 
 # crossed corners, once, into doc/crossed_corners.rst
 crossed: tools all

@@ -13,7 +13,7 @@ xbuffer vop von outp outn nbias vdd 0 buffer
 optran 1 1 1 0 0 0
 set wr_singlescale
 save outp outn nbias
-* a 200 ps step moves the highest output by 0.3 % against 100 ps (ff_hot, schematic)
+* a 200 ps step moves the highest output by at most 0.3 % against 100 ps (ff_hot, schematic, 2 us and 3 us holds)
 tran 10p 6.5u 0 200p
 let out = v(outp) - v(outn)
 wrdata gain_change.dat out v(outp) v(outn) v(nbias)

@@ -18,6 +18,7 @@ xrsp ap sp vss sky130_fd_pr__res_high_po w=0.35 l=22
 xrsn an sn vss sky130_fd_pr__res_high_po w=0.35 l=22
 xrxp tail ap vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrxn tail an vss sky130_fd_pr__res_high_po w=0.35 l=50
+* 1 um switches, whose on-resistance adds to the 22 kohm that stays in, and the gm above includes it
 xmxp tail g0b ap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmxn tail g0b an vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm1 d1 fp sp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=5.16 ps=10.3

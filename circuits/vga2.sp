@@ -35,6 +35,7 @@ xrbn outn bn vss sky130_fd_pr__res_high_po w=1.41 l=16.2
 * 10 um switches, so that their on-resistance is a small part of the 4 kohm
 xmbp bp low bleed vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.6 ps=11.2
 xmbn bn low bleed vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.6 ps=11.2
+* 12 um as in vga1, which leaves these tails 68 mV above vdsat at code 2, ss_cold (make op)
 xmlp tp low bleed vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.6 ps=13.2
 xmln tn low bleed vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.6 ps=13.2
 
@@ -68,6 +69,7 @@ xmpd1 g0d g0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.
 xmid2 g0bd g0d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpd2 g0bd g0d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * high = nand(g0b, g0bd)
+* 2 um devices move each pair of switch gates in about 0.3 ns at tt (a diagnostic run of gain_change, extracted)
 xmnh1 high g0b nh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnh2 nh g0bd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmph1 high g0b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -241,7 +241,7 @@ A link-level testbench instantiates ``rx_frontend`` from ``model/rx_frontend.sv`
 Layout
 ------
 
-The core is 613 um by 124 um (75,900 um2). ``make layout`` draws it with Magic from the kit's device generators (``layout/rx_core.tcl``), and it is clean in the kit's KLayout DRC deck and Magic's full rules, and matches circuits/rx_core.sp in LVS (``signoff run signoff/rx_core.toml``). The blocks stand in one row on shared supply rails, in signal order: bias, return loop, the TIA pair, vga1, vga2, the steering cell of the offset loop, and the offset integrator with C2. The TIA and dummy inverters, both VGA input pairs and both OTA input pairs are common-centroid, and the split tails, loads, degeneration resistors, the sink and the return OTA's mirror are mirrored groups. In each VGA cell the always-on and the steered tail of each side share rows of 10.75 um fingers, mirrored about the cell's middle, with the steering switches beside them and the make-before-break drive in two blocks below. The source capacitor is two units back to back on that middle between the degeneration resistors, so that csp and csn each carry one bottom plate (10.97 and 10.99 fF extracted in vga1). The steering pair sits beside vga2, so the stage outputs run on short, thin tracks just above the VGAs and only slow nets cross to the integrator. The gain lines change while data arrives, so each runs on a track of its own with a vss track between it and the signal tracks, enters each stage at its middle, and passes both sides of every differential net alike (within 0.1 fF extracted). g0 also runs beside a vss track where it passes the steering gate of the offset loop, whose 10 kohm and 40 fF turned 3 fF of coupling into 20 mV glitches at the output. The picture is drawn from the built GDS by ``scripts/layoutplot.py``.
+The core is 613 um by 124 um (75,900 um2). ``make layout`` draws it with Magic from the kit's device generators (``layout/rx_core.tcl``), and it is clean in the kit's KLayout DRC deck and Magic's full rules, and matches circuits/rx_core.sp in LVS (``signoff run signoff/rx_core.toml``). The blocks stand in one row on shared supply rails, in signal order: bias, return loop, the TIA pair, vga1, vga2, the steering cell of the offset loop, and the offset integrator with C2. The TIA and dummy inverters, both VGA input pairs and both OTA input pairs are common-centroid, and the split tails, loads, degeneration resistors, the sink and the return OTA's mirror are mirrored groups. In each VGA cell the always-on and the steered tail of each side share rows of 10.75 um fingers, mirrored about the cell's middle, with the steering switches beside them and the make-before-break drive in two blocks below. The source capacitor is two units back to back on that middle between the degeneration resistors, so that csp and csn each carry one bottom plate (11.16 and 11.19 fF extracted in vga1). The steering pair sits beside vga2, so the stage outputs run on short, thin tracks just above the VGAs and only slow nets cross to the integrator. The gain lines change while data arrives, so each runs on a track of its own with a vss track between it and the signal tracks, enters each stage at its middle, and passes both sides of every differential net alike (within 0.1 fF extracted). g0 also runs beside a vss track where it passes the steering gate of the offset loop, whose 10 kohm and 40 fF turned 3 fF of coupling into 20 mV glitches at the output. The picture is drawn from the built GDS by ``scripts/layoutplot.py``.
 
 .. image:: layout.png
 

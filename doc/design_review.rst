@@ -192,7 +192,7 @@ The plan was reviewed before design work against the requirements alone, by work
      - The source capacitor's plates carried 8.4 and 10.0 fF, and g1 coupled 1.5 fF to v1p against 0.8 fF to v1n.
      - Each source capacitor is two MIM units back to back, so that each side carries one bottom plate. The gain lines enter each stage at its middle and run under both output risers, with a vss track between them and the stage outputs. While the core was redrawn, g0 was found coupling 3.1 fF to the steering gate of the offset loop, which gave glitches of 17 to 22 mV at every gain change on the extracted core. A vss track now runs beside g0 and drops between the two risers.
      - extracted capacitances, gain_change rows
-     - Extracted: csp and csn carry 10.97 and 10.99 fF in vga1, 10.99 fF each in vga2. g1 couples 0.45 and 0.44 fF to v1p and v1n, 0.26 fF to vop and von alike, and g0 couples 0.11 fF to the steering gate. The gain-change excursion at tt fell from 21.6 mV to 2.7 mV with the shield.
+     - Extracted: csp and csn carry 11.16 and 11.19 fF in vga1, 11.18 and 11.19 fF in vga2. g1 couples 0.45 and 0.44 fF to v1p and v1n, 0.26 fF to vop and von alike, and g0 couples 0.11 fF to the steering gate. The gain-change excursion at tt fell from 21.6 mV to 2.7 mV with the shield.
    * - V4
      - serious
      - With the source-side switch on g1 and the bleeder-side switch on its inverse, both are open for the inverter's delay, the tail drains fall into triode and their gate-drain capacitance pulls nbias down by 10 to 20 mV again.

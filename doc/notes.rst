@@ -163,7 +163,7 @@ The 50 fF capacitor that was switched across the vga1 loads at g1 = 0 put a pole
 OTA 2 tail headroom with switched degeneration
 ----------------------------------------------
 
-The first gain tracking ahead of C2 added 52 kohm in series with each source of OTA 2 at g0 = 1, on top of 26 kohm. Its 2.5 uA per side then dropped 0.2 V, and the tail kept only 32 mV above vdsat at ss_cold. The always-in part is now 22 kohm and the switched part 47 kohm, so gm is 20.5 uS at g0 = 0 (gm/Itail 4.1 per volt) and 9.5 uS at g0 = 1, and the tail keeps 62 mV (make op, schematic). The offset loop crosses over at 57 kHz at every code at tt.
+The first gain tracking ahead of C2 added 52 kohm in series with each source of OTA 2 at g0 = 1, on top of 26 kohm. Its 2.5 uA per side then dropped 0.2 V, and the tail kept only 32 mV above vdsat at ss_cold. The always-in part is now 22 kohm and the switched part 47 kohm, so gm is 20.5 uS at g0 = 0 (gm/Itail 4.1 per volt) and 9.5 uS at g0 = 1, and the tail keeps 62 mV (make op, schematic). The offset loop crosses over at 57 kHz at every code at tt (loops, schematic).
 
 Gain-change step from the return loop's offset
 ----------------------------------------------
@@ -173,7 +173,7 @@ With the tracking ahead of C2, a change of g1 still steps the output by about 3.
 Time step at the switch edges
 -----------------------------
 
-The gain-change excursion moved by 5 % between runs at 5 ns, 1 ns and 0.2 ns of largest step, against a run at 50 ps, because ngspice's default truncation tolerance steps over the switch drive. The peak lasts under a nanosecond. With ``trtol=0.5`` in the testbench, a 5 ns largest step agrees with the 50 ps run within 0.3 % and the run takes about 15 s on the schematic. Runs outside signoff without its start-up file gave a different answer altogether, because the kit's devices need ngspice's HSPICE compatibility (``ngbehavior=hsa``), which signoff sets, so every comparison here was run under signoff's settings.
+The gain-change excursion moved by 5 % between runs at 5 ns, 1 ns and 0.2 ns of largest step, against a run at 50 ps, because ngspice's default truncation tolerance steps over the switch drive. The peak lasts under a nanosecond. With ``trtol=0.5`` in the testbench, a 5 ns largest step agrees with the 50 ps run within 0.3 % (ss_cold, schematic), and a run takes about 10 s on the schematic and about 60 s on the extracted core. Runs outside signoff without its start-up file gave a different answer altogether, because the kit's devices need ngspice's HSPICE compatibility (``ngbehavior=hsa``), which signoff sets, so every comparison here was run under signoff's settings.
 
 Holds too short for mismatch
 ----------------------------

@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] prbs.tcl]
 
 namespace eval gainchange {
-    variable usage "usage: tclsh scripts/gainchange.tcl dc FILE CHANGE... | data FILE"
+    variable usage "usage: tclsh scripts/gainchange.tcl dc FILE END CHANGE... | data FILE END"
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
     # the output stays within this of its settled value once recovered, in V
@@ -174,21 +174,27 @@ proc gainchange::report {rows times} {
 proc gainchange::main {arguments} {
     variable usage
     if {[catch {
-        lassign $arguments mode path
-        set times [lrange $arguments 2 end]
-        if {$mode ni {dc data} || $path eq ""
+        lassign $arguments mode path end
+        set times [lrange $arguments 3 end]
+        if {$mode ni {dc data} || $path eq "" || $end eq ""
                 || ($mode eq "dc") != ([llength $times] > 0)} {
-            prbs::fail "expected dc with a record and its change times, or data with a record"
+            prbs::fail "expected dc with a record, its end and its change times, or data with a record and its end"
         }
-        foreach time $times {
+        foreach time [concat $end $times] {
             if {![string is double -strict $time] || $time < 0} {
-                prbs::fail "change time '$time' is not a time in s"
+                prbs::fail "time '$time' is not a time in s"
             }
         }
-        if {[lsort -real $times] ne $times} {
-            prbs::fail "change times must rise"
+        if {[lsort -real $times] ne $times || ([llength $times] > 0 && [lindex $times end] >= $end)} {
+            prbs::fail "change times must rise and come before the end"
         }
         set rows [read_wave $path]
+
+        # a run cut short leaves a record that ends early, which must not pass as a settled one
+        if {[lindex $rows end 0] < $end * (1 - 1e-6)} {
+            prbs::fail "the record ends at [format %.4g [expr {1e6 * [lindex $rows end 0]}]] us,\
+                    before its end at [format %.4g [expr {1e6 * $end}]] us" DATA
+        }
         if {[llength $times] > 0 && [lindex $times 0] <= [lindex $rows 0 0]} {
             prbs::fail "the first change comes before the record starts" USAGE
         }

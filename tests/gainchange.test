@@ -120,15 +120,29 @@ test gainchange-2.4 {a short row fails with its line} -body {
 } -result {gain_change_short.dat:2: expected time, out, outp, outn and nbias, found 4 field(s)}
 
 test gainchange-2.5 {a change before the record fails as usage} -body {
-    list [gainchange::main [list dc $gainchange_test::smaller_first 0]] 
+    list [gainchange::main [list dc $gainchange_test::smaller_first 7e-6 0]]
 } -result 1 -errorOutput {gainchange.tcl: the first change comes before the record starts
-usage: tclsh scripts/gainchange.tcl dc FILE CHANGE... | data FILE
+usage: tclsh scripts/gainchange.tcl dc FILE END CHANGE... | data FILE END
 }
 
 test gainchange-2.6 {dc mode without change times fails as usage} -body {
-    gainchange::main [list dc $gainchange_test::smaller_first]
-} -result 1 -errorOutput {gainchange.tcl: expected dc with a record and its change times, or data with a record
-usage: tclsh scripts/gainchange.tcl dc FILE CHANGE... | data FILE
+    gainchange::main [list dc $gainchange_test::smaller_first 7e-6]
+} -result 1 -errorOutput {gainchange.tcl: expected dc with a record, its end and its change times, or data with a record and its end
+usage: tclsh scripts/gainchange.tcl dc FILE END CHANGE... | data FILE END
+}
+
+test gainchange-2.7 {a record cut short fails in both modes} -body {
+    list [gainchange::main [list dc $gainchange_test::smaller_first 8e-6 1e-6 4e-6]] \
+            [gainchange::main [list data $gainchange_test::smaller_first 8e-6]]
+} -result {1 1} -errorOutput {gainchange.tcl: the record ends at 7 us, before its end at 8 us
+gainchange.tcl: the record ends at 7 us, before its end at 8 us
+}
+
+test gainchange-2.8 {a whole record passes the end check} -body {
+    gainchange::main [list data $gainchange_test::smaller_first 7e-6]
+} -result 0 -output {out_low_v = 0.491
+out_high_v = 0.509
+nbias_mv = 6
 }
 
 file delete -force $gainchange_test::dir
