@@ -4,8 +4,8 @@ habrix prbs7 eye at 400 Mb/s
 .include build/prbs7.sp
 .param code=3
 xfixture vdd ibias g1 g0 outp outn fixture code={code}
-xphoto anode iin photodiode
-xcore iin ibias g1 g0 vop von nbias vdd 0 rx_core
+xphoto anode iin 0 photodiode
+xcore iin ibias g1 g0 vop von nbias vdd 0 0 rx_core
 xbuffer vop von outp outn nbias vdd 0 buffer
 .control
 * a failed operating point must stop the run, not fall back to a transient one

@@ -4,8 +4,8 @@ habrix gain change with 20 uA of dc light: code 3 to 0 and back with both pins, 
 xsupplies vdd ibias outp outn supplies
 xpins g1 g0 gainsteps first=0.5u hold=12u
 ilight 0 anode dc 20u
-xphoto anode iin photodiode
-xcore iin ibias g1 g0 vop von nbias vdd 0 rx_core
+xphoto anode iin 0 photodiode
+xcore iin ibias g1 g0 vop von nbias vdd 0 0 rx_core
 xbuffer vop von outp outn nbias vdd 0 buffer
 
 .control

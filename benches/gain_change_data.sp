@@ -4,8 +4,8 @@ habrix gain change under prbs7 data: code 3 to 0 and back with both pins, then g
 .include build/prbs7_long.sp
 xsupplies vdd ibias outp outn supplies
 xpins g1 g0 gainsteps first=0.5u hold=2u
-xphoto anode iin photodiode
-xcore iin ibias g1 g0 vop von nbias vdd 0 rx_core
+xphoto anode iin 0 photodiode
+xcore iin ibias g1 g0 vop von nbias vdd 0 0 rx_core
 xbuffer vop von outp outn nbias vdd 0 buffer
 
 .control

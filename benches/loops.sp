@@ -4,8 +4,8 @@ habrix phase margins of the return and offset loops, and tia peaking
 .param gain=3
 xfixture vdd ibias g1 g0 outp outn fixture code={gain}
 ilight 0 anode dc 20u ac 0
-xphoto anode iin photodiode
-xcore iin ibias g1 g0 vop von nbias vdd 0 rx_core
+xphoto anode iin 0 photodiode
+xcore iin ibias g1 g0 vop von nbias vdd 0 0 rx_core
 xbuffer vop von outp outn nbias vdd 0 buffer
 
 * loop probes at the gate resistors

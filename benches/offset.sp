@@ -3,8 +3,8 @@ habrix residual output offset, code 3
 .include benches/fixture.sp
 xfixture vdd ibias g1 g0 outp outn fixture code=3
 ilight 0 anode dc 20u
-xphoto anode iin photodiode
-xcore iin ibias g1 g0 vop von nbias vdd 0 rx_core
+xphoto anode iin 0 photodiode
+xcore iin ibias g1 g0 vop von nbias vdd 0 0 rx_core
 xbuffer vop von outp outn nbias vdd 0 buffer
 .control
 * a failed operating point must stop the run, not fall back to a transient one

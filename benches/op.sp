@@ -4,8 +4,8 @@ habrix operating point, block currents and saturation margins under prbs7
 .include build/prbs7.sp
 .param code=3
 xfixture vdd ibias g1 g0 outp outn fixture code={code}
-xphoto anode iin photodiode
-xcore iin ibias g1 g0 vop von nbias vdd 0 rx_core
+xphoto anode iin 0 photodiode
+xcore iin ibias g1 g0 vop von nbias vdd 0 0 rx_core
 xbuffer vop von outp outn nbias vdd 0 buffer
 
 .control

@@ -1,5 +1,5 @@
 * habrix drawn core
-.subckt rx_core iin ibias g1 g0 vop von nbias vdd vss
+.subckt rx_core iin ibias g1 g0 vop von nbias vdd vss vpd
 
 * bias, 20 uA reference
 * a wide diode keeps every tail within 0.1 V of saturation, because the vga tails get about 0.2 V at ss_cold
@@ -11,9 +11,10 @@ xcb nbias vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35 m=2
 
 * tias
 * the dummy input carries 300 fF, the photodiode junction, so both tias have the same response and noise gain
+* it returns to vpd, the photodiode's cathode, so ground bounce and cathode ripple reach both inputs alike
 xtia iin vt vdd vss tia
 xdummy din vd vdd vss tia
-xcd din vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+xcd din vpd sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
 * vga
 xvga1 vd vt v1p v1n g1 nbias vdd vss vga1

@@ -5,8 +5,8 @@ habrix model characterisation, whole front end: operating point and transimpedan
 .include @ROOT@/benches/fixture.sp
 xfixture vdd ibias g1 g0 outp outn fixture code=@CODE@
 ilight 0 anode dc 20u ac 1
-xphoto anode iin photodiode
-xcore iin ibias g1 g0 vop von nbias vdd 0 rx_core
+xphoto anode iin 0 photodiode
+xcore iin ibias g1 g0 vop von nbias vdd 0 0 rx_core
 xbuffer vop von outp outn nbias vdd 0 buffer
 .control
 

@@ -4,7 +4,7 @@ habrix model characterisation, buffer and offset integrator with the loop open
 .include @ROOT@/benches/fixture.sp
 .param code=@CODE@
 xfixture vdd ibias g1 g0 outp outn fixture code={code}
-xcore iin ibias g1 g0 vop von nbias vdd 0 rx_core
+xcore iin ibias g1 g0 vop von nbias vdd 0 0 rx_core
 xbuffer vop von outp outn nbias vdd 0 buffer
 
 * stage-2 outputs driven differentially about their rest voltages

@@ -3,7 +3,7 @@ habrix model characterisation, return integrator and sink with the loop open
 .include @NETLIST@
 .include @ROOT@/benches/fixture.sp
 xfixture vdd ibias g1 g0 outp outn fixture code=@CODE@
-xcore iin ibias g1 g0 vop von nbias vdd 0 rx_core
+xcore iin ibias g1 g0 vop von nbias vdd 0 0 rx_core
 xbuffer vop von outp outn nbias vdd 0 buffer
 
 * tia input and outputs held at rest, dummy output swept about its rest voltage

@@ -14,7 +14,7 @@ csense sense vss {cf}
 * tia, second-order low pass from iin to vt
 * ret_*, off_* and tia_* are left undefined here, because tests/loops.test
 * sets them with .param lines for each run
-.subckt rx_core iin ibias g1 g0 vop von nbias vdd vss
+.subckt rx_core iin ibias g1 g0 vop von nbias vdd vss vpd
 rin iin vss 1k
 etia drive vss iin vss 1
 ltia drive mid {tia_l}
@@ -29,6 +29,7 @@ rvop vop vss 1k
 rvon von vss 1k
 rnbias nbias vss 1k
 rvdd vdd vss 1k
+rvpd vpd vss 1k
 .ends rx_core
 
 * stand-ins for the bench includes and the cells
@@ -37,7 +38,7 @@ routp outp vss 1k
 routn outn vss 1k
 .ends buffer
 
-.subckt photodiode anode iin
+.subckt photodiode anode iin cathode
 rpd anode iin 1
 .ends photodiode
 
