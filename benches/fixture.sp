@@ -1,8 +1,8 @@
 * supply, bias reference, gain pins and output loads of every testbench
-.subckt fixture vdd ibias g1 g0 outp outn code=3 ramp=0
+.subckt fixture vdd ibias g1 g0 outp outn code=3 ramp=0 ripple=0
 .param start={ramp > 0 ? 0 : 1} rise={max(ramp, 1e-9)}
 .param g1level={vdd*floor(code/2)} g0level={vdd*(code-2*floor(code/2))}
-xsupplies vdd ibias outp outn supplies ramp={ramp}
+xsupplies vdd ibias outp outn supplies ramp={ramp} ripple={ripple}
 
 * gain pins through 1 kohm, static once the supply is up
 vg1 g1source 0 dc {g1level} pwl(0 {start*g1level} {rise} {g1level})
@@ -12,11 +12,11 @@ rg0 g0source g0 1k
 .ends fixture
 
 * the fixture without its gain pins, for testbenches that drive them
-.subckt supplies vdd ibias outp outn ramp=0
+.subckt supplies vdd ibias outp outn ramp=0 ripple=0
 .param start={ramp > 0 ? 0 : 1} rise={max(ramp, 1e-9)}
 
 * supply, 0.2 ohm of package and regulator
-vsupply vsource 0 dc {vdd} pwl(0 {start*vdd} {rise} {vdd})
+vsupply vsource 0 dc {vdd} ac {ripple} pwl(0 {start*vdd} {rise} {vdd})
 rsupply vsource vdd 0.2
 
 * bias reference, a 20 uA mirror output of 10 Mohm and 0.2 pF

@@ -12,9 +12,22 @@ xcb nbias vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35 m=2
 * tias
 * the dummy input carries 300 fF, the photodiode junction, so both tias have the same response and noise gain
 * it returns to vpd, the photodiode's cathode, so ground bounce and cathode ripple reach both inputs alike
-xtia iin vt vdd vss tia
-xdummy din vd vdd vss tia
+xtia iin vt vtia vss tia
+xdummy din vd vtia vss tia
 xcd din vpd sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+
+* tia supply filter, about 3 ns
+* the inputs sit at the trip point, which follows the supply by about 0.55, and the dummy's mim
+* differs from the photodiode by 12 % at the cap corners, so supply ripple is cut before it reaches them
+* 24 ohm drops 18 mV at ss_cold, where the vga1 tails have the least headroom
+xrsupply vdd vtia sky130_fd_pr__res_generic_po w=5 l=2.5
+* about 120 pF of gate oxide, four times denser than mim
+xcsupply vss vtia vss vss sky130_fd_pr__nfet_01v8 w=50 l=5 nf=10 m=56 ad=7.25 as=8.7 pd=27.9 ps=33.5
+
+* supply decoupling, about 120 pF
+* with the package's 1 nH a pin a neighbour's 400 MHz edges ring near 800 MHz, and both inputs follow
+* the rings against the board, so a dummy mim 12 % off the photodiode would turn them into signal
+xcdecouple vss vdd vss vss sky130_fd_pr__nfet_01v8 w=50 l=5 nf=10 m=56 ad=7.25 as=8.7 pd=27.9 ps=33.5
 
 * vga
 xvga1 vd vt v1p v1n g1 nbias vdd vss vga1
