@@ -72,7 +72,6 @@ set nets {
     v1n    vga  3  {xvga1 outn xvga2 inn xsteer injn}
     vop    vga  4  {xvga2 outp xsteer sensep}
     von    vga  5  {xvga2 outn xsteer sensen}
-    iin    tia  0  {xtias iin xreturn iin}
     vt     tia  1  {xtias vt xreturn sensen xvga1 inn}
     vd     tia  2  {xtias vd xreturn sensep xvga1 inp}
     nbias  top  0  {xbias nbias xreturn nbias xvga1 nbias xvga2 nbias xsteer nbias xoffset nbias}
@@ -87,7 +86,7 @@ set nets {
 # riser crossing one output track crosses the other. The gain line starts
 # there too, so that it passes under both output risers of vga1.
 set starts {v1n {xvga1 outp} g1 {xvga1 outp} von {xvga2 outp}}
-set ports {iin g0 g1 vop von nbias}
+set ports {g0 g1 vop von nbias}
 foreach {net level index pins} $nets {
     set track [expr {$band($level) + $index * $pitch}]
     set xs {}
@@ -131,6 +130,46 @@ set x [expr {$origin(xsteer) - $gap / 2.0}]
 vwire metal2 $x $wide 1 $shield
 via metal1 metal2 $x 1
 via metal2 metal3 $x $shield
+
+# tia inputs
+# iin leaves the tia pair on the side away from the vt riser and runs just
+# above the return loop to the sink. The din stub is drawn alike beside it
+# and runs on past the sink's pin until the extracted wiring of both inputs
+# matches (inputcaps bench). The return loop's own iin wiring, less the
+# dummy capacitor's fringe onto vpd, sets that overrun.
+set h [expr {$wide / 2}]
+set y [expr {$height(xtias) - 0.5}]
+set low [expr {$height(xreturn) + 3}]
+set start [pin_x xtias iin]
+set turn [expr {$start - 4}]
+set end [pin_x xreturn iin]
+via metal2 metal3 $start $y
+hwire metal3 $y $wide $start $turn
+vwire metal3 $turn $wide $y $low
+hwire metal3 $low $wide $turn $end
+vwire metal2 $end $wide $height(xreturn) $low
+via metal2 metal3 $end $low
+pin iin metal3 [expr {$turn - $h}] [expr {$low - $h}] [expr {$turn + $h}] [expr {$low + $h}]
+
+set start [pin_x xtias din]
+set turn [expr {$start + 4}]
+set end [expr {[pin_x xreturn iin] - 42}]
+set high [expr {$low + 3}]
+via metal2 metal3 $start $y
+hwire metal3 $y $wide $start $turn
+vwire metal3 $turn $wide $y $high
+hwire metal3 $high $wide $turn $end
+
+# vpd rises on metal4 midway between the vt and vd risers to the top edge
+select top cell
+lassign [select bbox] - - - edge
+set start [pin_x xtias vpd]
+set x [expr {([pin_x xtias vt] + [pin_x xtias vd]) / 2.0}]
+set y [expr {$height(xtias) + 2}]
+vwire metal4 $start $wide $height(xtias) $y
+hwire metal4 $y $wide $start $x
+vwire metal4 $x $wide $y [expr {$edge - $h}]
+pin vpd metal4 [expr {$x - $h}] [expr {$edge - 2}] [expr {$x + $h}] $edge
 
 # pins of one block only, brought out on a short riser
 foreach {net instance} {ibias xbias} {

@@ -131,23 +131,25 @@ proc tia_pair {} {
         via metal1 metal4 $column(out,$side) $y
     }
 
-    # dummy input capacitor, bottom plate down to the vss bus
+    # dummy input capacitor, flipped so that its bottom plate contact lies on
+    # the left, clear of the top plate's tap across to din
     set cd [device cd sky130_fd_pr__cap_mim_m3_1 [expr {$center - $dwide / 2.0}] [expr {$bus + 2.0}] \
-        {w 12.2 l 12.2}]
-    lassign [lindex [dict get $cd bottom] 0] x1 y1 x2 y2
-    rect metal4 [expr {$x1 - 0.08}] $bus [expr {$x2 + 0.08}] $y2
-    via metal1 metal4 [expr {($x1 + $x2) / 2.0}] $bus
+        {w 12.2 l 12.2 flip 1}]
     lassign [lindex [dict get $cd top] 0] x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2.0}]
     set y [expr {[lindex [dict get $cd bbox] 3] + 0.6}]
     rect metal4 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] [expr {$y + 0.25}]
     hwire metal4 $y 0.5 [expr {$x - 0.25}] $column(in,b)
     via metal1 metal4 $column(in,b) $y
-    vwire metal1 $column(in,b) 0.4 $in(b) $y
-
-    # columns up to the pins, with a 2 um band below the top edge
     set height [expr {ceil(($y + 2.4) * 10) / 10.0}]
-    foreach {name key bottom} [list iin in,a $in(a) vt out,a $outp(a) vd out,b $outp(a)] {
+
+    # bottom plate straight up to the vpd pin
+    lassign [lindex [dict get $cd bottom] 0] x1 y1 x2 y2
+    rect metal4 [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $height
+    pin vpd metal4 [expr {$x1 - 0.08}] [expr {$height - 1}] [expr {$x2 + 0.08}] $height
+
+    # columns up to the pins, with a 2 um band below the top edge, both inputs alike
+    foreach {name key bottom} [list iin in,a $in(a) vt out,a $outp(a) vd out,b $outp(a) din in,b $in(b)] {
         set x $column($key)
         vwire metal1 $x 0.4 $bottom [expr {$height - 0.5}]
         via metal1 metal2 $x [expr {$height - 0.5}]
