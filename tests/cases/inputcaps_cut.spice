@@ -1,0 +1,6 @@
+* rx_core, extracted by Magic, cut short before its end
+.subckt rx_core iin ibias g1 g0 vop von nbias vdd vss vpd
+Cw0 din iin 1e-15
+Cw1 din vd 4e-15
+Cw2 din vss 2.0e-14
+Cw3 iin vt 5e-15
