@@ -10,6 +10,8 @@ EYE_SLOW_RUN := build/signoff/habrix.sim.eye/spec/eye/ss_cold
 AC_RUN := build/signoff/habrix.sim.ac/spec/ac/tt
 NOISE_RUN := build/signoff/habrix.sim.noise/spec/noise/tt
 LOOPS_RUN := build/signoff/habrix.sim.loops/spec/loops/tt_gain_3.0
+PSRR_RUNS := build/signoff/habrix.sim.psrr/spec/psrr
+PSRR_WORST := ff_cold
 MODEL_RUN := build/signoff/habrix.sim.model/spec/model/tt_gain_3
 
 .PHONY: all layout eye model ramp op noise gainchange crossed plots results test release tools clean
@@ -81,6 +83,10 @@ plots: eye model
 	$(TCLSH) scripts/noiseplot.tcl -dir $(NOISE_RUN) -out doc/noise_tt.png
 	$(SIGNOFF) sim signoff/habrix.toml loops --corner tt --at gain=3
 	$(TCLSH) scripts/loopplot.tcl -dir $(LOOPS_RUN) -out doc/loops_tt.png
+	$(SIGNOFF) sim signoff/habrix.toml psrr --corner tt
+	cp $(PSRR_RUNS)/tt/psrr.dat build/psrr_tt.dat
+	$(SIGNOFF) sim signoff/habrix.toml psrr --corner $(PSRR_WORST)
+	$(TCLSH) scripts/psrrplot.tcl doc/psrr.png tt build/psrr_tt.dat $(PSRR_WORST) $(PSRR_RUNS)/$(PSRR_WORST)/psrr.dat
 	$(SIGNOFF) sim signoff/habrix.toml eye --corner ss_cold
 	$(TCLSH) scripts/eyeplot.tcl -wave $(EYE_SLOW_RUN)/eye.dat -out build/eye_ss_cold.png
 	cp build/eye_ss_cold.png doc/eye_ss_cold.png

@@ -10,6 +10,7 @@ namespace eval plots_test {
 }
 source [file join $plots_test::root scripts noiseplot.tcl]
 source [file join $plots_test::root scripts loopplot.tcl]
+source [file join $plots_test::root scripts psrrplot.tcl]
 
 proc plots_test::case {name} {
     variable cases
@@ -143,6 +144,29 @@ test plots-2.9 {loop picture without the offset loop fails} -body {
 test plots-2.10 {loop usage} -body {
     plots_test::failure {loopplot::main {-out loops.png -dir somewhere}}
 } -result {usage: tclsh scripts/loopplot.tcl -dir RUNDIR -out PNG}
+
+# supply rejection
+
+test plots-3.1 {supply rejection picture from two records} -body {
+    set folder [plots_test::folder psrr {plot_psrr.dat tt.dat plot_psrr.dat ss_cold.dat}]
+    psrrplot::main [list [file join $folder psrr.png] tt [file join $folder tt.dat] \
+            ss_cold [file join $folder ss_cold.dat]]
+    plots_test::is_png [file join $folder psrr.png]
+} -result 1
+
+test plots-3.2 {garbled record fails} -body {
+    set folder [plots_test::folder psrr_garbled {plot_psrr_garbled.dat tt.dat}]
+    plots_test::failure {psrrplot::main [list [file join $folder psrr.png] tt [file join $folder tt.dat]]}
+} -result {tt.dat line 3 is not numeric:  1.2589254118e+06  n/a }
+
+test plots-3.3 {missing record fails} -body {
+    set folder [plots_test::folder psrr_empty {}]
+    plots_test::failure {psrrplot::main [list [file join $folder psrr.png] tt [file join $folder tt.dat]]}
+} -result {no curve psrr_empty/tt.dat}
+
+test plots-3.4 {a corner without its record} -body {
+    plots_test::failure {psrrplot::main {psrr.png tt}}
+} -result {usage: tclsh scripts/psrrplot.tcl PNG CORNER RECORD ?CORNER RECORD ...?}
 
 file delete -force $plots_test::dir
 cleanupTests
