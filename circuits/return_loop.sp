@@ -24,10 +24,10 @@ xm1 d1 fp sp vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=24.6 pd=
 xm2 out fn sn vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=24.6 pd=92 ps=98
 
 * mirror
-* 1/40 of the sink's w/l and nominal current, on 33 times its resistor, so the ota rests within 80 mV of the sink gate at 20 uA
-* 18 um2 a side took the ota offset sigma from 3.5 to 3.0 mV (ss_cold, schematic, 2 uA tail)
-xm3 d1 d1 r3 vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm4 out d1 r4 vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* sized to sit within 35 mV of the sink gate at 20 uA at every corner, so the ota rests near balance at the nominal light
+* 48 um2 a side also keeps the mirror's share of the ota offset small
+xm3 d1 d1 r3 vss sky130_fd_pr__nfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm4 out d1 r4 vss sky130_fd_pr__nfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xr3 r3 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 xr4 r4 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 
@@ -39,7 +39,7 @@ xc1 out vss sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6 m=4
 * the gate resistor doubles as the loop-gain test point
 xrg out gate vss sky130_fd_pr__res_high_po w=0.35 l=9.08
 * lvt and wide for a low gate-source drop at 60 uA, three times the nominal light, and a short climb for c1 at power-up
-* it still rests 0.15 V above the ota's lowest output in the dark at ff_hot
+* it still rests 0.17 V above the ota's lowest output in the dark at ff_hot
 xms iin gate rs vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=20 ad=2.9 as=2.9 pd=16 ps=16
 * 6 kohm drops 0.35 V at 60 uA and keeps the gate 0.14 V inside the ota range at ss_hot, while 10 kohm runs the ota out near 40 uA
 * any lower raises the sink noise (4kT/rs) and the loop gain (rf over rs) for range that is not needed
