@@ -15,12 +15,14 @@ xcb nbias vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35 m=2
 xtia iin vt vtia vss tia
 xdummy din vd vtia vss tia
 xcd din vpd sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+* an idle copy of the return loop's sink gives din the drain capacitance that the sink puts on iin
+xmsd din vss vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=20 ad=2.9 as=2.9 pd=16 ps=16
 
 * tia supply filter, about 3 ns
 * the inputs sit at the trip point, which follows the supply by about 0.55, and the dummy's mim
 * differs from the photodiode by 12 % at the cap corners, so supply ripple is cut before it reaches them
 * 24 ohm drops 18 mV at ss_cold, where the vga1 tails have the least headroom
-xrsupply vdd vtia sky130_fd_pr__res_generic_po w=5 l=2.5
+xrsupply vdd vtia sky130_fd_pr__res_generic_po w=10 l=5
 * about 120 pF of gate oxide, four times denser than mim
 xcsupply vss vtia vss vss sky130_fd_pr__nfet_01v8 w=50 l=5 nf=10 m=56 ad=7.25 as=8.7 pd=27.9 ps=33.5
 
