@@ -187,10 +187,11 @@ proc device {name model x y params} {
         }
         *res* {
             # every end contact lies in a corner of their union
-            lassign [inset [extent xpc {*}$bbox] 0.01] ux1 uy1 ux2 uy2
+            set layer [expr {[string match *generic_po $model] ? "polycont" : "xpc"}]
+            lassign [inset [extent $layer {*}$bbox] 0.01] ux1 uy1 ux2 uy2
             set ends {}
             foreach {px py} [list $ux1 $uy1 $ux2 $uy2 $ux1 $uy2 $ux2 $uy1] {
-                set end [chunk xpc $px $py]
+                set end [chunk $layer $px $py]
                 if {$end ne {}} {
                     lappend ends [shifted $end $dx $dy]
                 }

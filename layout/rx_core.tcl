@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-foreach part {draw tia_pair return_loop vga offset_loop bias} {
+foreach part {draw tia_pair return_loop vga offset_loop bias capacitor} {
     source [file join $here $part.tcl]
 }
 
@@ -12,13 +12,20 @@ offset_loop
 bias
 steering
 
+# mos capacitors, each 120 fingers of 23.35 by 5 um (2802 um of gate against the
+# schematic's 2800), low enough to stay under the top tracks
+mos_capacitor decoupling vdd 4 23.35 30
+mos_capacitor tia_supply vtia 4 23.35 30
+
 cellname create rx_core
 load rx_core
 
 # floor plan, one row on shared rails, left to right along the signal
 set gap 3
 set blocks {
+    xcdecouple decoupling
     xbias    bias
+    xcsupply tia_supply
     xreturn  return_loop
     xtias    tia_pair
     xvga1    vga1
@@ -45,6 +52,10 @@ rect metal1 0 0 $width 2
 rect metal1 0 3 $width 5
 pin vss metal1 0 0 2 2
 pin vdd metal1 0 3 2 5
+
+# vtia from the filter capacitor's plate over the rails of the return loop into the tia pair,
+# 6 um of metal5 for about 0.7 ohm against the 24 ohm of the filter resistor
+rect metal5 [expr {$origin(xcsupply) + 1}] 0.5 [expr {$origin(xtias) + 1}] 6.5
 
 # centre of a block's pin, in the top cell
 proc pin_x {instance name} {
@@ -135,8 +146,10 @@ via metal2 metal3 $x $shield
 # iin leaves the tia pair on the side away from the vt riser and runs just
 # above the return loop to the sink. The din stub is drawn alike beside it
 # and runs on past the sink's pin until the extracted wiring of both inputs
-# matches (inputcaps bench). The return loop's own iin wiring, less the
-# dummy capacitor's fringe onto vpd, sets that overrun.
+# matches (inputcaps bench). The return loop's own iin wiring and the iin
+# riser to the edge, less the dummy capacitor's fringe onto vpd, set that overrun.
+select top cell
+lassign [select bbox] - - - edge
 set h [expr {$wide / 2}]
 set y [expr {$height(xtias) - 0.5}]
 set low [expr {$height(xreturn) + 3}]
@@ -149,27 +162,37 @@ vwire metal3 $turn $wide $y $low
 hwire metal3 $low $wide $turn $end
 vwire metal2 $end $wide $height(xreturn) $low
 via metal2 metal3 $end $low
-pin iin metal3 [expr {$turn - $h}] [expr {$low - $h}] [expr {$turn + $h}] [expr {$low + $h}]
+
+# iin port at the top edge, left of the ends of the vt and vd tracks
+set edge_x [expr {$end + 8}]
+via metal2 metal3 $edge_x $low
+vwire metal2 $edge_x $wide $low [expr {$edge - $h}]
+pin iin metal2 [expr {$edge_x - $h}] [expr {$edge - 2}] [expr {$edge_x + $h}] $edge
 
 set start [pin_x xtias din]
 set turn [expr {$start + 4}]
-set end [expr {[pin_x xreturn iin] - 42}]
+set end [expr {[pin_x xreturn iin] - 46}]
 set high [expr {$low + 3}]
 via metal2 metal3 $start $y
 hwire metal3 $y $wide $start $turn
 vwire metal3 $turn $wide $y $high
 hwire metal3 $high $wide $turn $end
+via metal2 metal3 $end $high
+vwire metal2 $end $wide $high [expr {$edge - $h}]
 
-# vpd rises on metal4 midway between the vt and vd risers to the top edge
-select top cell
-lassign [select bbox] - - - edge
+# vpd rises on metal4 midway between the vt and vd risers, over the tracks,
+# and across to the top edge beside iin
 set start [pin_x xtias vpd]
 set x [expr {([pin_x xtias vt] + [pin_x xtias vd]) / 2.0}]
 set y [expr {$height(xtias) + 2}]
+set over [expr {$band(top) + 1.5 * $pitch}]
+set x2 [expr {$edge_x + 3}]
 vwire metal4 $start $wide $height(xtias) $y
 hwire metal4 $y $wide $start $x
-vwire metal4 $x $wide $y [expr {$edge - $h}]
-pin vpd metal4 [expr {$x - $h}] [expr {$edge - 2}] [expr {$x + $h}] $edge
+vwire metal4 $x $wide $y $over
+hwire metal4 $over $wide $x $x2
+vwire metal4 $x2 $wide $over [expr {$edge - $h}]
+pin vpd metal4 [expr {$x2 - $h}] [expr {$edge - 2}] [expr {$x2 + $h}] $edge
 
 # pins of one block only, brought out on a short riser
 foreach {net instance} {ibias xbias} {

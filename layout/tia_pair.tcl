@@ -3,7 +3,7 @@ proc tia_pair {} {
     load tia_pair
 
     # device outlines, neighbouring pmos share a ring side
-    set pmos {w 8 l 0.35 nf 4 botc 0 viagb 100}
+    set pmos {w 8.75 l 0.35 nf 4 botc 0 viagb 100}
     set nmos {w 3.3 l 0.18 nf 1 topc 0 viagt 100}
     set pwide 4.23
     set nwide 2.14
@@ -26,9 +26,11 @@ proc tia_pair {} {
     set column(out,b) [expr {$width - $column(out,a)}]
     set column(in,b) [expr {$width - $column(in,a)}]
 
-    # pmos row, common centroid a b b a, sources down to the ring
+    # pmos row, common centroid a b b a, sources down to the ring; it stands
+    # off the rails to leave room for the supply resistor below it
+    set base 10.0
     for {set i 0} {$i < 4} {incr i} {
-        set p [device mp$i sky130_fd_pr__pfet_01v8_lvt [expr {$left + $i * $pitch}] 6.0 $pmos]
+        set p [device mp$i sky130_fd_pr__pfet_01v8_lvt [expr {$left + $i * $pitch}] $base $pmos]
         set pring [lindex [dict get $p guard] 1]
         lassign [dict get $p stripe] bottom top
         foreach x [dict get $p source] {
@@ -44,9 +46,42 @@ proc tia_pair {} {
     set in(a) [expr {$gate + 0.79}]
     set in(b) [expr {$in(a) + 0.7}]
 
-    # pmos rings into vdd
+    # pmos rings on the vtia bar, which the supply resistor feeds from the vdd rail
     set ptop [lindex [dict get $p bbox] 3]
-    rect metal1 [expr {$left + 0.265}] 4.0 [expr {$left + 4 * $pitch + 0.265}] [expr {$pring + 0.115}]
+    set x1 [expr {$left + 0.265}]
+    set x2 [expr {$left + 4 * $pitch + 0.265}]
+    set bar [expr {$base - 0.6}]
+    set bar_top [expr {$pring + 0.115}]
+    rect metal1 $x1 $bar $x2 $bar_top
+    device rsupply sky130_fd_pr__res_generic_po [expr {$center - 2.5}] 3.0 {w 5 l 2.5 guard 0}
+
+    # vtia up to metal5 through arrays of cuts, since single stacks would add
+    # ohms to the 24 of the filter; metal3 only between the vss drops of the
+    # nmos row on the shared ring sides
+    set floor 6.0
+    rect metal2 $x1 $floor $x2 $bar_top
+    rect metal4 $x1 $floor $x2 $bar_top
+    rect via1 [expr {$x1 + 0.05}] [expr {$bar + 0.05}] [expr {$x2 - 0.05}] [expr {$bar_top - 0.05}]
+    set edges [list $x1]
+    foreach i {1 2 3} {
+        set x [expr {$left + $i * $pitch + 0.265}]
+        lappend edges [expr {$x - 0.8}] [expr {$x + 0.8}]
+    }
+    lappend edges $x2
+    foreach {a b} $edges {
+        rect metal3 $a $floor $b $bar_top
+        foreach cut {via2 via3} {
+            rect $cut [expr {$a + 0.05}] [expr {$floor + 0.05}] [expr {$b - 0.05}] [expr {$bar_top - 0.05}]
+        }
+    }
+    rect via4 [expr {$x1 + 0.2}] [expr {$floor + 0.2}] [expr {$x2 - 0.2}] [expr {$bar_top - 0.2}]
+
+    # out to the left edge along the rails, below the feedback network
+    rect metal5 0 0.5 $x2 6.5
+    rect metal5 $x1 6.5 $x2 $bar_top
+    box values 0 0.5 2 6.5
+    label vtia c metal5
+    port make
 
     # nmos row above, each gate joined to the pmos gate below it
     for {set i 0} {$i < 4} {incr i} {
