@@ -46,14 +46,18 @@ proc tia_pair {} {
     set in(a) [expr {$gate + 0.79}]
     set in(b) [expr {$in(a) + 0.7}]
 
-    # pmos rings on the vtia bar, which the supply resistor feeds from the vdd rail
+    # supply resistor from the vdd rail up to the vtia bar of the pmos rings
+    # Its end contacts are 1 um long and 0.1 um from the body. The generator's
+    # single rows 2 um out add about 65 ohm to the 24 of the body in magic's
+    # rc extraction, these about 20.
     set ptop [lindex [dict get $p bbox] 3]
+    set r [device rsupply sky130_fd_pr__res_generic_po [expr {$center - 2.5}] 3.0 \
+        {w 5 l 2.5 guard 0 res_to_endcont 0.6 end_contact_size 1.0}]
     set x1 [expr {$left + 0.265}]
     set x2 [expr {$left + 4 * $pitch + 0.265}]
-    set bar [expr {$base - 0.6}]
+    set bar [expr {[lindex [dict get $r ends] 1 1] - 0.1}]
     set bar_top [expr {$pring + 0.115}]
     rect metal1 $x1 $bar $x2 $bar_top
-    device rsupply sky130_fd_pr__res_generic_po [expr {$center - 2.5}] 3.0 {w 5 l 2.5 guard 0}
 
     # vtia up to metal5 through arrays of cuts, since single stacks would add
     # ohms to the 24 of the filter; metal3 only between the vss drops of the
