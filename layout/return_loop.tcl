@@ -2,8 +2,8 @@ proc return_loop {} {
     cellname create return_loop
     load return_loop
 
-    set finger {w 0.5 l 1 topc 0 viagb 100}
-    set mirror {w 3 l 6 topc 0 viagb 100}
+    set finger {w 1 l 1 topc 0 viagb 100}
+    set mirror {w 8 l 6 topc 0 viagb 100}
     set pair {w 10 l 1 nf 8 botc 0}
     set filter [list w 0.35 l [snake 48.6 4] nx 4 snake 1 viagb 100]
     set bias {w 5 l 2 nf 4 botc 0 viagb 100}
@@ -44,29 +44,34 @@ proc return_loop {} {
     set base 6.5
     set rg [device rg sky130_fd_pr__res_high_po_0p35 [expr {$column(iin) + 1.0}] $base {l 9.08 viagb 100}]
     set x [expr {[lindex [dict get $rg bbox] 2] + 0.8}]
+
+    # The sink sources end on a track just above the sink, and its drains rise
+    # past it to the iin track above the taller mirror. The short rs risers keep
+    # rs off iin, and iin keeps about the wiring that the din stub is drawn to match.
+    lassign [dict get [sample sky130_fd_pr__nfet_01v8_lvt $finger] bbox] - - - sink_top
     lassign [dict get [sample sky130_fd_pr__nfet_01v8 $mirror] bbox] - - - mirror_top
-    set track(rs) [expr {$base + $mirror_top + 0.35}]
-    set track(iin) [expr {$track(rs) + 0.7}]
-    set track(r3) [expr {$track(rs) + 1.4}]
+    set track(rs) [expr {$base + $sink_top + 0.35}]
+    set track(iin) [expr {$base + $mirror_top + 0.35}]
+    set track(r3) [expr {$track(iin) + 0.7}]
     set track(r4) $track(r3)
-    set track(d1) [expr {$track(rs) + 2.1}]
-    set track(out) [expr {$track(rs) + 2.8}]
+    set track(d1) [expr {$track(iin) + 1.4}]
+    set track(out) [expr {$track(iin) + 2.1}]
     set r3 [device r3 sky130_fd_pr__res_high_po_0p35 $x [expr {$track(r3) - $rise}] \
         [list l [snake 200 10] nx 10 snake 1 viagt 100]]
     set x [expr {[lindex [dict get $r3 bbox] 2] + 0.8}]
-    set sinkl [device msl sky130_fd_pr__nfet_01v8 $x $base [dict merge $finger {nf 10}]]
+    set sinkl [device msl sky130_fd_pr__nfet_01v8_lvt $x $base [dict merge $finger {nf 10}]]
     set x [expr {[lindex [dict get $sinkl bbox] 2] + 0.5}]
     set m3 [device m3 sky130_fd_pr__nfet_01v8 $x $base $mirror]
     set center [expr {[lindex [dict get $m3 bbox] 2] + 0.6}]
     set m4 [device m4 sky130_fd_pr__nfet_01v8 [expr {$center + 0.6}] $base [dict merge $mirror {flip 1}]]
     set x [expr {[lindex [dict get $m4 bbox] 2] + 0.5}]
-    set sinkr [device msr sky130_fd_pr__nfet_01v8 $x $base [dict merge $finger {nf 10 flip 1}]]
+    set sinkr [device msr sky130_fd_pr__nfet_01v8_lvt $x $base [dict merge $finger {nf 10 flip 1}]]
     set x [expr {[lindex [dict get $sinkr bbox] 2] + 0.8}]
     set r4 [device r4 sky130_fd_pr__res_high_po_0p35 $x [expr {$track(r3) - $rise}] \
         [list l [snake 200 10] nx 10 snake 1 viagt 100 flip 1]]
     set x [expr {[lindex [dict get $r4 bbox] 2] + 0.8}]
     set rs [device rs sky130_fd_pr__res_high_po_0p35 $x [expr {$track(rs) - $rise}] \
-        {l 9.08 viagb 100 flip 1}]
+        {l 5.07 viagb 100 flip 1}]
     set width [expr {[lindex [dict get $rs bbox] 2] + 0.5}]
 
     # stripes up to their tracks; the sink drains are the inner stripes
@@ -185,9 +190,9 @@ proc return_loop {} {
         lappend reach(gate$net) $x
     }
     set rsp [device rsp sky130_fd_pr__res_high_po_0p35 [expr {$center - $half - 0.8 - 4.5}] \
-        [expr {$track(sn) - $rise}] [list l [snake 44.5 4] nx 4 snake 1 viagb 100]]
+        [expr {$track(sn) - $rise}] [list l [snake 60 4] nx 4 snake 1 viagb 100]]
     set rsn [device rsn sky130_fd_pr__res_high_po_0p35 [expr {$center + $half + 0.8}] \
-        [expr {$track(sn) - $rise}] [list l [snake 44.5 4] nx 4 snake 1 viagb 100 flip 1]]
+        [expr {$track(sn) - $rise}] [list l [snake 60 4] nx 4 snake 1 viagb 100 flip 1]]
     foreach resistor [list $rsp $rsn] inner {1 0} net {sp sn} {
         set end [lindex [dict get $resistor ends] $inner]
         set x [expr {([lindex $end 0] + [lindex $end 2]) / 2.0}]
@@ -235,7 +240,7 @@ proc return_loop {} {
     set mpb [device mpb sky130_fd_pr__pfet_01v8 [expr {$center + 2.5}] $ybias $bias]
     set mpt [device mpt sky130_fd_pr__pfet_01v8 [expr {$center + 12.8}] $ybias $bias]
     set mb [device mb sky130_fd_pr__nfet_01v8 [expr {$center + $half + 6.1}] $ybias \
-        {w 3 l 2 nf 1 botc 0 viagb 100}]
+        {w 1.5 l 2 nf 1 botc 0 viagb 100}]
     set pbias [expr {$ybias + 1.5}]
     set tailb [expr {$ybias + 3.0}]
     set column(pbias) [expr {$center + 24.5}]
