@@ -44,6 +44,9 @@ model: tools all
 	$(SIGNOFF) sim signoff/habrix.toml model --corner tt | tee build/model.log
 	grep -q '^row model_settling, met' build/model.log
 	grep -q '^row model_transimpedance, met' build/model.log
+	grep -q '^row model_bandwidth, met' build/model.log
+	grep -q '^row model_powerup_50mv, met' build/model.log
+	grep -q '^row model_powerup_late, met' build/model.log
 
 # slow light ramp from dark to 36 uA through the model, too long for ci
 ramp: model

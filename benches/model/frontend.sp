@@ -35,21 +35,20 @@ echo "rest_outn = $&outn"
 echo "rest_return_out = $&return_out"
 echo "rest_offset_out = $&offset_out"
 
-* transimpedance of the whole front end and of the tia
-ac dec 40 1meg 10g
+* transimpedance of the whole front end and of the tia, dense enough to read -3 dB within 0.1 %
+ac dec 200 1meg 10g
 let zt = db(v(outp) - v(outn))
+wrdata frontend_zt.dat zt
 meas ac zt10 find zt at=10e6
 let tia = v(xcore.vd) - v(xcore.vt)
 let tia_db = db(tia)
 let tia_re = real(tia)
+wrdata frontend_tia.dat tia_db
 meas ac tia_db10 find tia_db at=10e6
 meas ac tia_re10 find tia_re at=10e6
-let tia_n = tia_db - tia_db10
-meas ac tia_pole when tia_n=-3 fall=1 from=10e6
 let tia_ohm = 10^(tia_db10 / 20)
 echo "zt_db = $&zt10"
 echo "tia_ohm = $&tia_ohm"
 echo "tia_sign = $&tia_re10"
-echo "tia_pole_hz = $&tia_pole"
 .endc
 .end

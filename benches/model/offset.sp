@@ -22,19 +22,17 @@ ilight 0 iin dc 20u
 .control
 save outp outn xcore.xoffset.fp xcore.xoffset.fn voffset#branch
 
-* buffer gain and pole, input filter pole
+* buffer gain and shape, input filter pole
 ac dec 40 1e3 10g
 let buffer = v(outp) - v(outn)
 let buffer_db = db(buffer)
 let buffer_re = real(buffer)
+wrdata buffer.dat buffer_db
 meas ac b_db find buffer_db at=10e6
 meas ac b_re find buffer_re at=10e6
-let buffer_n = buffer_db - b_db
-meas ac buffer_pole when buffer_n=-3 fall=1 from=10e6
 let b = 10^(b_db / 20)
 echo "buffer_gain = $&b"
 echo "buffer_sign = $&b_re"
-echo "buffer_pole_hz = $&buffer_pole"
 let filter_db = db(v(xcore.xoffset.fp) - v(xcore.xoffset.fn))
 meas ac f_db find filter_db at=1e3
 let filter_n = filter_db - f_db

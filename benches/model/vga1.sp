@@ -26,14 +26,12 @@ foreach code @codes_stage@
   let gain = v(xcore.v1p) - v(xcore.v1n)
   let gain_db = db(gain)
   let gain_re = real(gain)
+  wrdata vga1_c{$code}.dat gain_db
   meas ac a_db find gain_db at=10e6
   meas ac a_re find gain_re at=10e6
-  let gain_n = gain_db - a_db
-  meas ac pole when gain_n=-3 fall=1 from=10e6
   let a = 10^(a_db / 20)
   echo "vga1_gain_c$code = $&a"
   echo "vga1_sign_c$code = $&a_re"
-  echo "vga1_pole_hz_c$code = $&pole"
   destroy all
 
   foreach x @sweep_stage@
