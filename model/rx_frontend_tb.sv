@@ -18,12 +18,14 @@ module rx_frontend_tb;
     logic g0 = `RX_G0;
     integer powerup, sine;
 
-    rx_frontend #(`RX_PARAMETERS) dut (
+    // at tt and ff_hot, code 3, a 250 ps step reads the same power-up times as 100 ps, the late mean within
+    // 0.1 uV and the transimpedance within 0.0002 dB, in under half the time
+    rx_frontend #(`RX_PARAMETERS, .STEP(250e-12)) dut (
         .iin(iin), .ibias(ibias), .g1(g1), .g0(g0),
         .outp(outp), .outn(outn), .vdd(vdd), .vss(vss));
 
     // supply and reference ramp together, as in the transistor power-up
-    always #100 begin : stimulus
+    always #250 begin : stimulus
         real now;
         now = $realtime * 1e-12;
         vdd = `RX_VDD * (now < RAMP ? now / RAMP : 1.0);
