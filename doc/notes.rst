@@ -184,3 +184,27 @@ Gain-line coupling on the drawn core
 ------------------------------------
 
 The first drawing of the new stages gave glitches of 17 to 28 mV at every gain change on the extracted core (gain_change, tt and all five corners of a whole run), against 3 mV on the schematic. The gain pins swing rail to rail in about 100 ps, and the extracted netlist showed them coupling unequally to the two sides of several differential nodes: g1 1.05 fF to the vga1 sp against 0.36 fF to sn, g1 1.64 fF to von against nothing to vop, and the NAND outputs up to 0.5 fF more to one tail drain than the other. Balancing those to within 0.1 fF changed little. The cause was g0, which ran beside the steering gate of the offset loop and coupled 3.1 fF into it, both on a top-band track next to refg and on a riser beside the gate riser. The gate node sits behind 10 kohm with about 40 fF, so each g0 edge moved it by over 100 mV for half a nanosecond, and the steering pair put that on the stage-1 outputs. A vss track under g0 that drops between the two risers brings the coupling to 0.11 fF, and the excursion at tt to 2.7 mV (extracted).
+
+Supply rejection set by the capacitor corner
+--------------------------------------------
+
+The first psrr runs on the schematic gave 15.2 uA/V at 100 MHz at ss_cold and 14.2 to 15.3 uA/V at the other extreme corners, where no wiring differs between the inputs, against 1.9 uA/V at tt. Both TIA inputs sit at the inverter trip point, which follows the supply by 0.55 from DC to 100 MHz (AC on the supply, ss_cold), and the ripple drives the input capacitances. The dummy's MIM moves by about 12 % with the capacitor corner while the photodiode stays at 300 fF, so 36 fF of difference turned the ripple into signal. With an ideal 300 fF in place of the MIM the differential output fell 8.7 times. The fix acts on the ripple at the inputs rather than on the capacitors. The TIA pair is now fed through a 24 ohm poly resistor and held by about 120 pF of gate oxide, which brings the figure to 8.7 uA/V or less at every corner (schematic).
+
+The filter's drop lowered the trip point by 16 mV at ss_cold with a first 38 ohm resistor, and the vga1 steered tails fell to 41 mV over vdsat against their 50 mV aim (op, ss_cold, schematic). The resistor is now 24 ohm, the filter capacitor larger, and the TIA PMOS 70 um instead of 64, which leaves the trip point 5 mV below its former value and the steered tails at 50.7 mV (op, ss_cold, schematic, with the return loop's later sizes).
+
+The kit's model of res_generic_po holds the body alone. Magic's RC extraction, run outside the sign-off flow, puts each end contact at about 10 ohm on a 5 um wide resistor, so the first drawing came to 44 ohm end to end against 24 ohm simulated. The resistor is now 10 um wide, which halves the contacts' share, and its body is still the 24 ohm that every simulation sees. The drawn resistor is therefore about a third higher than simulated, which filters more than simulated and lowers the trip point at ss_cold by about 4 mV more.
+
+Ground bounce through the supply filter
+---------------------------------------
+
+With the filter alone, the bounce testbench read 0.54 uA at ss_cold against its 0.3 uA row (schematic). The filter capacitor ties the TIA supply to the core's vss above a few MHz, so both inputs followed the bounce of vss against the board, where the photodiode's cathode and vpd sit, and the capacitor corner turned it into signal as above. Without the filter the inputs follow both rails, which bounce in opposite directions, and part of the movement cancels. A further 120 pF of gate oxide directly between vdd and vss moves the package resonance from near 800 MHz, the second harmonic of the edges, to below 400 MHz. The bounce is now 0.14 uA or less at every corner, and the supply rejection is unchanged (schematic).
+
+An idle copy of the sink on din
+-------------------------------
+
+After the return loop's sink grew to 20 um for the light range, psrr at 10 MHz rose from 1.6 to 2.4 uA/V and at 100 MHz from 8.6 to 10.4 uA/V at ff_cold (schematic). The sink's drain adds about 2.3 fF more to iin than before, and din had nothing to match it. An idle copy of the sink on din (gate, source and body on vss) brings the figure back to 8.7 uA/V.
+
+Return loop out of range above 40 uA
+------------------------------------
+
+With 60 uA of DC light the output sat 89 mV off at ss_cold and 160 mV off at ss_hot (light_range, schematic), because the sink needed about 1.6 V on its gate (0.6 V across its 10 kohm source resistor, its gate-source voltage and the body effect) where OTA 1 reaches 1.24 V at ss_hot before its output device leaves saturation. Integrator 1 ran out near 40 uA at ss_hot. A lower source resistor alone (5 kohm with a sink twice as wide) met the range, but raised the return crossover from 54 to 94 kHz and the low-frequency corner to 110 kHz at tt. The sink is now an lvt device twice as wide on 6 kohm, and OTA 1 has half its tail current (1 uA) with 60 kohm in each source, which brings the crossover back to 54.5 kHz. The OTA then rested up to 76 mV from the sink's gate, which the return loop leaves as offset at the TIA outputs and a gain change amplifies. A mirror of 8 um by 6 um brings the rest within 35 mV at every corner. The range now ends between 80 and 90 uA at ss_hot and between 90 and 100 uA at ss_cold, the output stays within 1.4 mV of zero at 0 and 60 uA at every corner, power-up is about 2.5 us slower (24.5 us at ss_cold), and the noise at tt rose by 1.3 nA at code 0 (schematic).
