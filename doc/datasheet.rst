@@ -26,6 +26,7 @@ Pin         Direction  Function
 ==========  =========  ==========================================================
 vdd, vss    supply     1.62 V to 1.98 V
 iin         input      photodiode anode, photocurrent flows in
+vpd         input      return of the dummy TIA's 300 fF, tied to the photodiode's cathode bias
 outp, outn  output     differential output, outp - outn rises with photocurrent
 g1, g0      input      gain code, CMOS levels, may change while data arrives
 ibias       input      20 uA reference current into the IP
@@ -40,11 +41,26 @@ Condition                   Range
 Supply vdd                  1.62 V to 1.98 V, one supply
 Temperature                 0 C to 85 C
 Bias reference              20 uA into ibias from a mirror output
-Photodiode                  300 fF junction, 4 uA to 36 uA, 20 uA average
+Photodiode                  300 fF with its pad and protection, 4 uA to 36 uA, 20 uA average
+DC light                    0 uA to 60 uA average
+vpd                         0 V to vdd, at the photodiode's cathode
 Data                        NRZ to 400 Mb/s with 50 ps edges
 Output load                 200 fF per side
 Gain pins                   CMOS levels, changed at any time
 ==========================  ====================================================
+
+Photodiode connection
+---------------------
+
+The photodiode's anode goes to iin, and its cathode sits on a bias between 0 V and vdd. The dummy TIA's 300 fF returns to vpd, which must join the cathode at the cathode's decoupling capacitor, after any filter on that bias. Both inputs then see the same capacitance to the same node, so ripple on the cathode bias and ground bounce between the board and the die reach both inputs alike. The 300 fF matches the photodiode as the input sees it, with its pad, its bond and the pad's protection.
+
+Three connections break that match and must be avoided:
+
+- A cathode bias above vdd (3.3 V, for example) would forward vpd's protection diode into vdd, at about 0.85 mA through a 1 kohm filter, and would power vdd from the cathode bias before the regulator starts.
+- vpd taken from the rail ahead of the cathode's filter puts the unfiltered ripple on the dummy alone. It enters through 300 fF at about 190 uA/V at 100 MHz, so 10 mV of ripple gives 1.9 uA at the input, about 23 mV at the output at code 3.
+- A floating vpd leaves the dummy 100 fF to 200 fF short of the photodiode.
+
+Ripple on vdd moves both inputs with the inverters' trip point. An RC filter inside the core (24 ohm and about 120 pF) feeds the TIA pair, so at 100 MHz only about half of the ripple reaches the inputs. What remains becomes signal in proportion to the difference between the dummy's capacitance and the photodiode's. The dummy's MIM moves by about 12 % with the capacitor corner while an external photodiode does not, and that difference sets the supply rejection at the corners: @PSRR_TT@ at tt and @PSRR_WORST@ at worst, referred to the input at 100 MHz, and @PSRR250_WORST@ at 250 MHz (curve below). A photodiode 12 % off its nominal 300 fF leaves the same at tt. Ground bounce enters the same way. 5.4 mA drawn for 50 ps every 2.5 ns from vdd into vss, with 1 nH and 0.2 ohm on each supply pin, moves the output by at most @BOUNCE_WORST@ referred to the input. The core decouples its own supply with a further 120 pF of gate oxide, which keeps the package's resonance below the second harmonic of such edges.
 
 Gain codes
 ----------
@@ -177,19 +193,21 @@ Blocks
 ==============  ===================================================================================================  =================
 Block           Contents                                                                                             Current, tt
 ==============  ===================================================================================================  =================
-tia, dummy tia  lvt inverter (6.6 um NMOS at 0.18 um, 64 um PMOS), 4.6 kohm rf with 12 fF across                     0.92 mA each
+tia, dummy tia  lvt inverter (6.6 um NMOS at 0.18 um, 70 um PMOS), 4.6 kohm rf with 12 fF across, fed together    @ITIA@ mA each
+                through 24 ohm and about 120 pF, the dummy's 300 fF MIM to vpd beside an idle copy of the sink
 vga1            lvt pair, split 300 uA tails (100 uA into the sources at g1 = 0, the rest steered to the bleeder      0.6 mA
                 node), 1.7 kohm loads, 3.3 kohm bleeders at g1 = 0, 1.1 or 3.5 kohm degeneration, 72 fF source
                 capacitor at g1 = 1, make-before-break steering drive
 vga2            lvt pair, split 300 uA tails (125 uA into the sources at g0 = 0), 1.8 kohm loads, 4 kohm bleeders     0.6 mA
                 at g0 = 0, 1.05 or 1.65 kohm degeneration, 72 fF source capacitor at g0 = 1, steering drive as vga1
 buffer          lvt source followers 120 um wide with 150 uA tails, 200 fF load per side                             0.3 mA
-return_loop     50 kohm input filter, PMOS-input 5T OTA (160 um pair) with 45 kohm sources, C1 of 7 pF, sink with     2 uA and the sink
-                10 kohm
+return_loop     50 kohm input filter, PMOS-input 5T OTA (160 um pair) with 60 kohm sources, C1 of 7 pF, 20 um lvt     1 uA and the sink
+                sink on 6 kohm
 offset_loop     1 MHz input filter, NMOS-input 5T OTA with 22 kohm sources and 47 kohm more at g0 = 1, C2 of 16 pF   59 uA
                 to vdd, filtered reference diode, steering pair with 1.2 kohm degeneration at g1 = 0 and 3.2 kohm
                 at g1 = 1
 bias            20 uA diode, 50 kohm and 2 pF filter to nbias                                                        20 uA
+decoupling      about 120 pF of gate oxide between vdd and vss
 ==============  ===================================================================================================  =================
 
 The two loops cannot fight. The return loop forces the TIA outputs together, and the offset loop acts after that point. Both integrators start discharged: C1 at 0 V and C2 at vdd, so that integrator 2 powers up near its reference. Both loops break at a 10 kohm resistor between the integrator and the gate that it drives. The loops testbench injects its test currents across these resistors (Tian's method, "Striving for Small-Signal Stability", IEEE Circuits and Devices Magazine, 2001), because a testbench cannot insert a series source into the cell.
@@ -255,6 +273,11 @@ eye               two PRBS7 periods from the operating point at 20 uA, code 3 or
 ac                AC at every code; transimpedance, bandwidth, low-frequency corners, peaking, span and steps
 noise             .noise at every code; input-referred and output noise
 supply            20 ns transient at code 3; supply current including the bias reference
+psrr              AC on the supply and then on the light, code 3; supply ripple referred to the input at 10, 100 and 250 MHz
+bounce            20 uA DC, code 3, 1 nH and 0.2 ohm on vdd and vss with 20 pF between, 5.4 mA for 50 ps every 2.5 ns;
+                  peak-to-peak output referred to the input
+light_range       2 us transient at 0 uA and 60 uA of DC light, code 3; output offset, and a failure on more than 1 mV of drift
+inputcaps         the extracted netlist's capacitors; wiring capacitance of iin and din, their coupling to vt and vd, mismatches
 offset            2 us transient per mismatch sample; output offset, and a failure on more than 1 mV of drift
 loops             loop gain of each loop at the given code, TIA peaking; phase margins and crossovers
 startup           1 us supply ramp with 20 uA, 35 us transient; largest output from 30 to 35 us, settling time
@@ -262,8 +285,9 @@ data_offset       10 us of PRBS7 per mismatch sample; mean output over the last 
 gain_change       20 uA DC, code 3 to 0, 0 to 3, then g0 alone, 12 us each; excursion, recovery, buffer output range, nbias move
 gain_change_data  the same changes under PRBS7, 2 us each, at ff_hot; buffer output range
 op                operating point, one PRBS7 period at codes 3, 0 and 2 (schematic); currents, switch drops, margins, output range
-model             block runs at the corner, transistor power-up, the model in Icarus, at codes 0 and 3; model less transistor
-                  transimpedance at 10 MHz, power-up time of the model and of the transistors
+model             block runs at the corner, transistor power-up and AC, the model in Icarus (power-up and tones), at codes
+                  0 and 3; model and transistors: transimpedance at 10 MHz, -3 dB bandwidth, time to stay within 50 mV
+                  and within 20 mV, mean output from 25 to 30 us, with the differences
 ================  ===============================================================================================================
 
-Every testbench instantiates rx_core and the buffer, feeds the gain pins through 1 kohm and the bias through a 10 Mohm, 0.2 pF source, loads each output with 200 fF, and models the photodiode as a current source with 300 fF across it behind 10 ohm. The wire between core and buffer is estimated at 20 fF per side in the buffer's schematic. Open items are listed in ``signoff/pending``.
+Every testbench instantiates rx_core and the buffer, feeds the gain pins through 1 kohm and the bias through a 10 Mohm, 0.2 pF source, loads each output with 200 fF, and models the photodiode as a current source with 300 fF across it behind 10 ohm, its cathode on the node that vpd is tied to. The wire between core and buffer is estimated at 20 fF per side in the buffer's schematic. Open items are listed in ``signoff/pending``.

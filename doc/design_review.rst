@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the requirements alone, by working concrete cases through it at the worst corner. A second reading of the plan and the specification added one case (S1), a review of the first transistor circuit, run bench by bench on its schematic, added R1 to R8, a review of the drawn core and the model added C1 to C6, and a review of the VGA repairs added V1 to V8. C3, C5, V1 to V5, V7 and V8 are built. C1, C2, C4 and C6 are not built yet and stand in ``signoff/pending``, and so does V6 with the later cases V9 to V13, which belong to the TIA pair and the limiting amplifier. Every fault below is built into the circuit, and each is covered by a testbench row or a recorded run. Unless stated otherwise, the results are from the extracted rx_core with the buffer schematic, in the run of ``signoff run signoff/habrix.toml`` whose table is in the README, and the margins are from ``make op`` on the schematic (``doc/operating_point.rst``).
+The plan was reviewed before design work against the requirements alone, by working concrete cases through it at the worst corner. A second reading of the plan and the specification added one case (S1), a review of the first transistor circuit, run bench by bench on its schematic, added R1 to R8, a review of the drawn core and the model added C1 to C6, and a review of the VGA repairs added V1 to V8. C1 to C6, V1 to V9 and V11 are built. V10, V12 and V13 belong to the limiting amplifier, which is not built yet, and stand in ``signoff/pending``. Every fault below is built into the circuit, and each is covered by a testbench row or a recorded run. Unless stated otherwise, the results are from the extracted rx_core with the buffer schematic, in the run of ``signoff run signoff/habrix.toml`` whose table is in the README, and the margins are from ``make op`` on the schematic (``doc/operating_point.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -163,18 +163,42 @@ The plan was reviewed before design work against the requirements alone, by work
      - The OTA current limits come from an operating-point sweep of the held OTA, so the fault reaches the model's slew rate. The slip is a planted fault aimed at the model_settling row.
      - fault narrow_offset_tail
      - With the fault, the model takes 31.8 to 39.1 us at the fast corners and is still outside 20 mV at the end of its 40 us record at tt and the slow corners, at both codes. The transistors, run in the same testbench, take 31.3 to 37.8 us and end outside at the same six runs (fault run of the last ``signoff run signoff/habrix.toml``). The fault is caught in every CI run.
+   * - C1
+     - serious
+     - 1 V of AC on the supply at code 3, referred to the input by the same run's transimpedance, gave 15.9 uA/V at 100 MHz and 43 uA/V at 250 MHz at ss_cold on the extracted core, because the TIA inputs follow the trip point, which follows vdd, and any difference in input capacitance between the TIA and its dummy turns that into signal.
+     - The wiring is matched (C2). The inputs still followed vdd by 0.55, and the dummy's MIM differs from the photodiode by about 12 % at the capacitor corners, which alone gave 15.2 uA/V at ss_cold on the schematic. The TIA pair is now fed through 24 ohm and about 120 pF, so half of the ripple at 100 MHz reaches the inputs, and an idle copy of the return loop's sink gives din the drain capacitance that the sink puts on iin. The datasheet gives the curve and the application note on the cathode bias.
+     - psrr testbench and its supply_rejection row at every corner, datasheet curve
+     - @C1_RESULT@
+   * - C2
+     - serious
+     - The inputs were not wired alike: iin carried 44.6 fF against 29.9 fF on din, and coupled 7.3 fF to vt against 4.2 fF from din to vd, because the iin column ran beside the vt column up to the pin.
+     - Both input columns are drawn alike and rise to the top edge. iin leaves the pair away from the vt riser and runs over the return loop to the sink, and din has a stub of matching length beside it. The inputcaps testbench reads both nets' wiring from the extracted netlist. Reading the netlist at ae70288 with every capacitor on each net gave 51.7, 29.9, 8.2 and 4.2 fF rather than the figures above.
+     - input_wiring_match and input_coupling_match rows (inputcaps), psrr row
+     - @C2_RESULT@
    * - C3
      - serious
      - The bandwidth at the crossing of ff, 1.98 V, 85 C and high resistors and capacitors was 237 MHz on the extracted core, and it was listed as out of reach after three attempts that all retuned sizes.
      - Capacitive degeneration in both stages: a 72 fF MIM capacitor across the sources of each pair, switched in by NMOS devices while the stage's gain pin is high and out at the low setting, where it would peak the heavily degenerated stage.
      - ``make crossed``, bandwidth and eye_code0 rows, ac testbench peaks
      - 262 MHz at that crossing and at least 310 MHz at every other crossing (``make crossed``, extracted). After the gain-change repairs it is 271 MHz there, and at least 317 MHz elsewhere (``make crossed`` on commit b239bc4). At the sign-off corners the bandwidth is at least 353 MHz (ss_hot, was 283 MHz), no code peaks above its 10 MHz value, and the eye at code 0 is at least 0.955 (ss_cold).
+   * - C4
+     - moderate
+     - The model's transimpedance row compared the model with parameters fitted at the same 10 MHz, and the transistors' power-up time was printed but compared with nothing.
+     - The model testbench also compares the -3 dB bandwidth (tones through the model against an AC run of the transistors), the time to stay within 50 mV and the mean output from 25 to 30 us, at codes 0 and 3. With one pole a block the bandwidth missed by up to 16 % at ss_cold, because the TIA is a complex pole pair and each VGA stage has a zero from its source capacitor. Each block is now a zero and two poles fitted to its own AC run. The model's OTA 2 held C2 at vdd at power-up where the transistors' mirror runs out of headroom, which made the model 7 us late to 50 mV at ff_hot, and the push now fades with the headroom.
+     - model_bandwidth, model_powerup_50mv and model_powerup_late rows at codes 0 and 3, every corner
+     - @C4_RESULT@
    * - C5
      - serious
      - The noise row names no gain code, so it holds at every code. Codes 0 and 1 gave 441 nA and 298 nA at tt. Broken down by device (``make noise``), the stage-2 split tails set code 0 and the stage-1 split tails code 1, each putting about i_n RL on its stage output at the low setting.
      - At the low setting of each stage the switched part of each tail is turned off by its gate, and its share of the load current flows through two bleeder resistors into one common sink, whose noise is common mode. The pair runs on 100 uA (vga1) or 125 uA (vga2) of 300 uA there, at the same supply current. The lock holds noise rows at codes 0 to 2.
      - noise_code0 to noise_code2 rows, bleeder sink margins in the op table
      - 178, 158 and 80 nA at codes 0, 1 and 2 and 76 nA at code 3 (tt, extracted). Each bleeder sink keeps at least 79 mV over vdsat under data at code 0 (vga2, ss_cold, schematic), and every other margin of the op table stays at or above its aim.
+   * - C6
+     - serious
+     - With 60 uA of DC light the output sat 125 mV off at ss_cold, because the sink's 10 kohm source resistor dropped 0.6 V and its gate needed more than integrator 1 reaches.
+     - The sink is a 20 um lvt device on 6 kohm, and OTA 1 has a 1 uA tail with 60 kohm in each source, which keeps the crossover near 55 kHz, and an 8 um mirror, which keeps its rest within 35 mV of the sink's gate.
+     - light_range_offset row at 0 and 60 uA, every corner; loops, startup, noise and low_corner rows
+     - @C6_RESULT@
    * - V1
      - serious
      - A gain change from code 0 to code 3 while PRBS7 arrives pulled nbias down by 124 mV at ss_cold (144 mV at ff_hot) for about 1.5 us, because 1 um gate switches charged about 5 pF of switched-tail gate straight from nbias. The buffer outputs reached 0.97 V (ss_cold) and 1.50 V (ff_hot), and with 20 uA of DC light the output moved by 32 mV at tt and took 7.8 us to settle to 2 mV.
@@ -205,6 +229,12 @@ The plan was reviewed before design work against the requirements alone, by work
      - The tracking acts ahead of C2. g0 cuts OTA 2's transconductance by 2.16 times (47 kohm more in each source), and g1 = 0 raises the steering pair's transconductance by 1.35 times (a switch across 2 kohm of its degeneration), the ratio that the vga1 bleeder takes from the stage-1 impedance. What remains on a g1 change is about 3.4 times the offset at the stage-1 input, so the return OTA's input pair is 160 um by 1 um behind a 50 kohm filter, and its mirror 3 um by 6 um.
      - gain_change rows with three samples at ss_cold, ``make gainchange`` (30 samples), loops testbench crossovers at every code
      - The offset loop crosses over within 1 % between codes at tt and within 10 % at ff_hot (46.8 to 51.3 kHz), against 1.64 times before (loops, extracted). The model's steering gain per volt on C2 differs by 0.2 % between the two levels of g1 at tt. Over 30 samples at ss_cold (``make gainchange``, extracted) the return OTA's offset has a sigma of 1.2 mV, and the excursion spans -23.5 to 42.3 mV with 7 of 30 samples beyond 20 mV, the largest taking 5.4 us to come back within 5 mV. The three samples of the CI row give -10.5 to -14.0 mV. The remaining spread comes mostly from vga1's and vga2's own mismatch (``doc/notes.rst``), and it stays in ``signoff/pending``.
+   * - V6
+     - serious
+     - Every testbench had an ideal vss shared with the photodiode's return, and the dummy's 300 fF returned to on-chip vss. 5.4 mA for 50 ps every 2.5 ns drawn from vdd into vss, each behind 1 nH and 0.2 ohm with 20 pF between them, moved the output by 29.7 mV peak to peak at code 3 on the extracted core and 54.3 mV on the schematic.
+     - The dummy's capacitor returns to its own pin vpd, tied in every testbench to the photodiode's cathode. The supply filter of C1 then tied the TIA supply to the core's vss and turned the vss bounce into signal through the capacitor corner (0.54 uA at ss_cold, schematic), so the core also decouples vdd to vss with about 120 pF, which moves the package resonance below the edges' second harmonic.
+     - bounce testbench and its ground_bounce row at every corner
+     - @V6_RESULT@
    * - V7
      - moderate
      - Drain switches copied from the 10 um bleeder switches would leave the vga1 tails about 33 mV above vdsat at ss_cold, and at g1 = 0 the sources lose about 50 fF of tail drain, which the low-gain compensation was tuned against.
@@ -217,3 +247,15 @@ The plan was reviewed before design work against the requirements alone, by work
      - DC light instead of data for the rows, a 5 ns largest step with ``trtol=0.5``, 12 us holds, and one shorter data run at ff_hot.
      - CI time
      - The gain_change testbench takes about 60 s a run on the extracted core, eight runs a whole sign-off run, and the data run at ff_hot takes about 370 s. ``make test`` took 1779 s on a clean clone of f95cfc8, against 1808 s and 2042 s before.
+   * - V9
+     - serious
+     - A cathode bias above vdd forwards vpd's protection diode into vdd, about 0.85 mA through a 1 kohm filter, and powers vdd before its regulator starts.
+     - vpd is specified from 0 V to vdd.
+     - datasheet pins, operating conditions and photodiode connection
+     - The datasheet gives the range and the reason.
+   * - V11
+     - serious
+     - vpd wired to the rail ahead of the cathode's filter puts 10 mV of ripple at 100 MHz into the dummy alone at about 188 uA/V, and a floating vpd leaves the dummy 100 to 200 fF short of the photodiode.
+     - The datasheet says that vpd joins the cathode at its decoupling capacitor, after any filter, and never floats, and that the 300 fF includes the photodiode's pad and protection.
+     - datasheet photodiode connection
+     - The datasheet gives the rule with both failing cases.
