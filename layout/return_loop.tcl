@@ -308,3 +308,34 @@ proc return_loop {} {
     pin vdd metal1 0 3 $width 5
     pin vss metal1 0 0 $width 2
 }
+
+# Idle copy of the sink for din, its drains strapped as high above the
+# stripes as the sink's are on iin. Gate, sources and ring are joined on
+# metal1 below the fingers.
+proc idle_sink {} {
+    cellname create idle_sink
+    load idle_sink
+
+    lassign [dict get [sample sky130_fd_pr__nfet_01v8 {w 8 l 6 topc 0 viagb 100}] bbox] - - - mirror_top
+    set m [device msd sky130_fd_pr__nfet_01v8_lvt 1.0 0 {w 1 l 1 nf 20 topc 0 viagb 100}]
+    lassign [dict get $m guard] x1 ring
+    lassign [dict get $m stripe] bottom top
+    set sources [dict get $m source]
+    set strap [expr {$mirror_top + 0.35}]
+
+    hwire metal1 [dict get $m gate] 0.23 {*}$sources
+    foreach x $sources {
+        vwire metal1 $x 0.23 $ring $bottom
+    }
+    set width [expr {[lindex [dict get $m bbox] 2] + 0.5}]
+    foreach x [dict get $m drain] {
+        vwire metal1 $x 0.23 [expr {$top + 0.06}] $strap
+        via metal1 metal2 $x $strap
+    }
+    hwire metal2 $strap 0.32 {*}[dict get $m drain] [expr {$width - 0.5}]
+    pin din metal2 [expr {$width - 1.0}] [expr {$strap - 0.16}] $width [expr {$strap + 0.16}]
+
+    via metal1 metal2 [expr {$x1 + 0.6}] $ring
+    pin vss metal2 0 [expr {$ring - 0.16}] [expr {$x1 + 0.76}] [expr {$ring + 0.16}]
+    return [dict create din [list [expr {$width - 0.5}] $strap] vss [list 0 $ring] height [expr {$strap + 0.16}]]
+}

@@ -6,6 +6,7 @@ foreach part {draw tia_pair return_loop vga offset_loop bias capacitor} {
 # blocks
 tia_pair
 return_loop
+set idle [idle_sink]
 vga1
 vga2
 offset_loop
@@ -144,10 +145,9 @@ via metal2 metal3 $x $shield
 
 # tia inputs
 # iin leaves the tia pair on the side away from the vt riser and runs just
-# above the return loop to the sink. The din stub is drawn alike beside it
-# and runs on past the sink's pin until the extracted wiring of both inputs
-# matches (inputcaps bench). The return loop's own iin wiring and the iin
-# riser to the edge, less the dummy capacitor's fringe onto vpd, set that overrun.
+# above the return loop to the sink. The din stub is drawn alike beside it and
+# carries on into the drain strap of the idle sink. Where the stub ends was set
+# by the inputcaps bench, so that the extracted wiring of both inputs matches.
 select top cell
 lassign [select bbox] - - - edge
 set h [expr {$wide / 2}]
@@ -163,22 +163,40 @@ hwire metal3 $low $wide $turn $end
 vwire metal2 $end $wide $height(xreturn) $low
 via metal2 metal3 $end $low
 
-# iin port at the top edge, left of the ends of the vt and vd tracks
-set edge_x [expr {$end + 8}]
+# iin port at the top edge, just left of the ends of the vt and vd tracks
+set edge_x [expr {[pin_x xreturn sensep] - 3}]
 via metal2 metal3 $edge_x $low
 vwire metal2 $edge_x $wide $low [expr {$edge - $h}]
 pin iin metal2 [expr {$edge_x - $h}] [expr {$edge - 2}] [expr {$edge_x + $h}] $edge
 
 set start [pin_x xtias din]
 set turn [expr {$start + 4}]
-set end [expr {[pin_x xreturn iin] - 46}]
+set end [expr {$edge_x - 4}]
 set high [expr {$low + 3}]
 via metal2 metal3 $start $y
 hwire metal3 $y $wide $start $turn
 vwire metal3 $turn $wide $y $high
 hwire metal3 $high $wide $turn $end
 via metal2 metal3 $end $high
-vwire metal2 $end $wide $high [expr {$edge - $h}]
+
+# idle sink upside down, so that its drain strap carries the din stub on
+# into it, with vss brought up the gap left of the return loop
+lassign [dict get $idle din] dx dy
+lassign [dict get $idle vss] vx vy
+set tall [dict get $idle height]
+set x [expr {$end - $dx}]
+set base [expr {$high - ($tall - $dy)}]
+box values $x $base $x $base
+getcell idle_sink
+identify xidle
+upsidedown
+select cell xidle
+move to $x $base
+set feed [expr {$base + $tall - $vy}]
+set gx [expr {$origin(xreturn) - $gap / 2.0}]
+via metal1 metal2 $gx 1
+vwire metal2 $gx $wide 1 $feed
+hwire metal2 $feed $wide $gx [expr {$x + $vx}]
 
 # vpd rises on metal4 midway between the vt and vd risers, over the tracks,
 # and across to the top edge beside iin

@@ -28,7 +28,7 @@ proc tia_pair {} {
 
     # pmos row, common centroid a b b a, sources down to the ring; it stands
     # off the rails to leave room for the supply resistor below it
-    set base 10.0
+    set base 12.5
     for {set i 0} {$i < 4} {incr i} {
         set p [device mp$i sky130_fd_pr__pfet_01v8_lvt [expr {$left + $i * $pitch}] $base $pmos]
         set pring [lindex [dict get $p guard] 1]
@@ -47,12 +47,12 @@ proc tia_pair {} {
     set in(b) [expr {$in(a) + 0.7}]
 
     # supply resistor from the vdd rail up to the vtia bar of the pmos rings
-    # Its end contacts are 1 um long and 0.1 um from the body. The generator's
-    # single rows 2 um out add about 65 ohm to the 24 of the body in magic's
-    # rc extraction, these about 20.
+    # Its end contacts are full-width rows 1 um long and 0.1 um from the body,
+    # which add about 11 ohm to the 24 of the body in magic's rc extraction.
+    # The generator's single rows 2 um out would add about 30.
     set ptop [lindex [dict get $p bbox] 3]
-    set r [device rsupply sky130_fd_pr__res_generic_po [expr {$center - 2.5}] 3.0 \
-        {w 5 l 2.5 guard 0 res_to_endcont 0.6 end_contact_size 1.0}]
+    set r [device rsupply sky130_fd_pr__res_generic_po [expr {$center - 5.0}] 3.0 \
+        {w 10 l 5 guard 0 res_to_endcont 0.6 end_contact_size 1.0}]
     set x1 [expr {$left + 0.265}]
     set x2 [expr {$left + 4 * $pitch + 0.265}]
     set bar [expr {[lindex [dict get $r ends] 1 1] - 0.1}]
