@@ -51,8 +51,6 @@ set width [expr {$x - $gap}]
 # rails bridged across the gaps
 rect metal1 0 0 $width 2
 rect metal1 0 3 $width 5
-pin vss metal1 0 0 2 2
-pin vdd metal1 0 3 2 5
 
 # vtia from the filter capacitor's plate over the rails of the return loop into the tia pair,
 # 6 um of metal5 for about 0.7 ohm against the 24 ohm of the filter resistor
@@ -236,6 +234,49 @@ foreach {label pin} $probes {
     box values [expr {$px - 0.5}] [expr {$y + 1}] [expr {$px + 0.5}] [expr {$y + 2}]
     label $label c metal2
 }
+
+# supply straps under the rails
+# vss runs on metal1 to metal3 and joins its rail along the whole edge. vdd
+# runs over it on metal4 and metal5, 1.6 um below vtia's metal5, and the
+# decoupling capacitor's gate plate joins it directly.
+set ceiling -1.1
+set floor [expr {$ceiling - 10}]
+rect metal1 0 $floor $width 0
+foreach layer {metal2 metal3 metal4 metal5} {
+    rect $layer 0 $floor $width $ceiling
+}
+for {set x 1} {$x < $width - 3} {set x [expr {$x + 10}]} {
+    foreach cut {via1 via2} {
+        rect $cut $x [expr {$floor + 0.05}] [expr {$x + 2}] [expr {$ceiling - 0.05}]
+    }
+}
+rect via4 0.2 [expr {$floor + 0.2}] [expr {$width - 0.2}] [expr {$ceiling - 0.2}]
+rect metal5 0 $ceiling [expr {$origin(xbias) - $gap}] 0.5
+
+# vdd stacks from its rail down to the strap, at least 10 um apart, wherever
+# no block wiring crosses the rail and no mim capacitor is near (capm.2b)
+select top cell
+expand
+set last -10
+for {set x 1.5} {$x < $width - 1.5} {set x [expr {$x + 0.25}]} {
+    set x1 [expr {$x - 1}]
+    set x2 [expr {$x + 1}]
+    if {$x - $last < 10
+            || [extent {metal2 metal3 via1 via2 via3} [expr {$x1 - 0.3}] 2.7 [expr {$x2 + 0.3}] 5.3] ne {}
+            || [extent {metal4 via3 via4 mimcc} [expr {$x1 - 0.3}] 0 [expr {$x2 + 0.3}] 5.3] ne {}
+            || [extent mimcap [expr {$x1 - 1.4}] 1.6 [expr {$x2 + 1.4}] 6.4] ne {}} {
+        continue
+    }
+    rect metal2 $x1 3 $x2 5
+    rect metal3 $x1 3 $x2 5
+    rect metal4 $x1 $ceiling $x2 5
+    foreach cut {via1 via2 via3} {
+        rect $cut [expr {$x1 + 0.05}] 3.05 [expr {$x2 - 0.05}] 4.95
+    }
+    set last $x
+}
+pin vss metal3 0 $floor $width $ceiling
+pin vdd metal5 0 $floor $width $ceiling
 
 select top cell
 gds write rx_core.gds
