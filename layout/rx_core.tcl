@@ -6,6 +6,7 @@ foreach part {draw tia_pair return_loop vga offset_loop bias capacitor} {
 # blocks
 tia_pair
 return_loop
+set idle [idle_sink]
 vga1
 vga2
 offset_loop
@@ -50,8 +51,6 @@ set width [expr {$x - $gap}]
 # rails bridged across the gaps
 rect metal1 0 0 $width 2
 rect metal1 0 3 $width 5
-pin vss metal1 0 0 2 2
-pin vdd metal1 0 3 2 5
 
 # vtia from the filter capacitor's plate over the rails of the return loop into the tia pair,
 # 6 um of metal5 for about 0.7 ohm against the 24 ohm of the filter resistor
@@ -144,10 +143,9 @@ via metal2 metal3 $x $shield
 
 # tia inputs
 # iin leaves the tia pair on the side away from the vt riser and runs just
-# above the return loop to the sink. The din stub is drawn alike beside it
-# and runs on past the sink's pin until the extracted wiring of both inputs
-# matches (inputcaps bench). The return loop's own iin wiring and the iin
-# riser to the edge, less the dummy capacitor's fringe onto vpd, set that overrun.
+# above the return loop to the sink. The din stub is drawn alike beside it and
+# carries on into the drain strap of the idle sink. Where the stub ends was set
+# by the inputcaps bench, so that the extracted wiring of both inputs matches.
 select top cell
 lassign [select bbox] - - - edge
 set h [expr {$wide / 2}]
@@ -163,22 +161,40 @@ hwire metal3 $low $wide $turn $end
 vwire metal2 $end $wide $height(xreturn) $low
 via metal2 metal3 $end $low
 
-# iin port at the top edge, left of the ends of the vt and vd tracks
-set edge_x [expr {$end + 8}]
+# iin port at the top edge, just left of the ends of the vt and vd tracks
+set edge_x [expr {[pin_x xreturn sensep] - 3}]
 via metal2 metal3 $edge_x $low
 vwire metal2 $edge_x $wide $low [expr {$edge - $h}]
 pin iin metal2 [expr {$edge_x - $h}] [expr {$edge - 2}] [expr {$edge_x + $h}] $edge
 
 set start [pin_x xtias din]
 set turn [expr {$start + 4}]
-set end [expr {[pin_x xreturn iin] - 46}]
+set end [expr {$edge_x - 4}]
 set high [expr {$low + 3}]
 via metal2 metal3 $start $y
 hwire metal3 $y $wide $start $turn
 vwire metal3 $turn $wide $y $high
 hwire metal3 $high $wide $turn $end
 via metal2 metal3 $end $high
-vwire metal2 $end $wide $high [expr {$edge - $h}]
+
+# idle sink upside down, so that its drain strap carries the din stub on
+# into it, with vss brought up the gap left of the return loop
+lassign [dict get $idle din] dx dy
+lassign [dict get $idle vss] vx vy
+set tall [dict get $idle height]
+set x [expr {$end - $dx}]
+set base [expr {$high - ($tall - $dy)}]
+box values $x $base $x $base
+getcell idle_sink
+identify xidle
+upsidedown
+select cell xidle
+move to $x $base
+set feed [expr {$base + $tall - $vy}]
+set gx [expr {$origin(xreturn) - $gap / 2.0}]
+via metal1 metal2 $gx 1
+vwire metal2 $gx $wide 1 $feed
+hwire metal2 $feed $wide $gx [expr {$x + $vx}]
 
 # vpd rises on metal4 midway between the vt and vd risers, over the tracks,
 # and across to the top edge beside iin
@@ -218,6 +234,49 @@ foreach {label pin} $probes {
     box values [expr {$px - 0.5}] [expr {$y + 1}] [expr {$px + 0.5}] [expr {$y + 2}]
     label $label c metal2
 }
+
+# supply straps under the rails
+# vss runs on metal1 to metal3 and joins its rail along the whole edge. vdd
+# runs over it on metal4 and metal5, 1.6 um below vtia's metal5, and the
+# decoupling capacitor's gate plate joins it directly.
+set ceiling -1.1
+set floor [expr {$ceiling - 10}]
+rect metal1 0 $floor $width 0
+foreach layer {metal2 metal3 metal4 metal5} {
+    rect $layer 0 $floor $width $ceiling
+}
+for {set x 1} {$x < $width - 3} {set x [expr {$x + 10}]} {
+    foreach cut {via1 via2} {
+        rect $cut $x [expr {$floor + 0.05}] [expr {$x + 2}] [expr {$ceiling - 0.05}]
+    }
+}
+rect via4 0.2 [expr {$floor + 0.2}] [expr {$width - 0.2}] [expr {$ceiling - 0.2}]
+rect metal5 0 $ceiling [expr {$origin(xbias) - $gap}] 0.5
+
+# vdd stacks from its rail down to the strap, at least 10 um apart, wherever
+# no block wiring crosses the rail and no mim capacitor is near (capm.2b)
+select top cell
+expand
+set last -10
+for {set x 1.5} {$x < $width - 1.5} {set x [expr {$x + 0.25}]} {
+    set x1 [expr {$x - 1}]
+    set x2 [expr {$x + 1}]
+    if {$x - $last < 10
+            || [extent {metal2 metal3 via1 via2 via3} [expr {$x1 - 0.3}] 2.7 [expr {$x2 + 0.3}] 5.3] ne {}
+            || [extent {metal4 via3 via4 mimcc} [expr {$x1 - 0.3}] 0 [expr {$x2 + 0.3}] 5.3] ne {}
+            || [extent mimcap [expr {$x1 - 1.4}] 1.6 [expr {$x2 + 1.4}] 6.4] ne {}} {
+        continue
+    }
+    rect metal2 $x1 3 $x2 5
+    rect metal3 $x1 3 $x2 5
+    rect metal4 $x1 $ceiling $x2 5
+    foreach cut {via1 via2 via3} {
+        rect $cut [expr {$x1 + 0.05}] 3.05 [expr {$x2 - 0.05}] 4.95
+    }
+    set last $x
+}
+pin vss metal3 0 $floor $width $ceiling
+pin vdd metal5 0 $floor $width $ceiling
 
 select top cell
 gds write rx_core.gds
