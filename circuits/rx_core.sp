@@ -21,7 +21,8 @@ xmsd din vss vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=20 ad=2.9 as=2.9 pd
 * tia supply filter, about 3 ns
 * the inputs sit at the trip point, which follows the supply by about 0.55, and the dummy's mim
 * differs from the photodiode by 12 % at the cap corners, so supply ripple is cut before it reaches them
-* 24 ohm drops 18 mV at ss_cold, where the vga1 tails have the least headroom
+* 24 ohm of body, about 35 ohm with the end contacts that the kit's model leaves out, drops 18 to 26 mV at ss_cold,
+* where the vga1 tails have the least headroom
 xrsupply vdd vtia sky130_fd_pr__res_generic_po w=10 l=5
 * about 120 pF of gate oxide, four times denser than mim
 xcsupply vss vtia vss vss sky130_fd_pr__nfet_01v8 w=50 l=5 nf=10 m=56 ad=7.25 as=8.7 pd=27.9 ps=33.5
