@@ -49,6 +49,9 @@ xcr refg vdd sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8
 * 2/gm is about 4.7 kohm in weak inversion, beside 1.2 kohm of degeneration at g1 = 0 and 3.2 kohm at g1 = 1
 * the gate resistor doubles as the loop-gain test point
 xrg out gate vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+* 1 pF to vdd makes the gate follow supply ripple as refg does through xcr, because the gate's wiring
+* to vss behind xrg lagged by 0.2 rad at 100 MHz and the steering pair put the difference on the stage-1 loads
+xcg gate vdd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xms1 injp gate ss1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=11.16
 xms2 injn refg ss2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=11.16
 xmt1 ss1 nbias vss vss sky130_fd_pr__nfet_01v8 w=19 l=0.5 nf=2 ad=2.76 as=5.51 pd=10.1 ps=20.2
