@@ -198,7 +198,7 @@ proc steering {} {
 
 proc offset_loop {} {
     load offset_loop
-    set width 183
+    set width 202
     set height 104.5
     set nmos sky130_fd_pr__nfet_01v8
     set nlvt sky130_fd_pr__nfet_01v8_lvt
@@ -484,10 +484,10 @@ proc offset_loop {} {
     # gate resistor
     set rg [device xrg $poly 75.095 19 {w 0.35 l 9.08}]
     lassign [dict get $rg ends] gate_end out_end
-    lassign [midpoint $gate_end] x y
-    via metal1 metal2 $x $y
-    hwire metal2 $y 0.3 74 $x
-    offset::riser gate 74 $y $height
+    lassign [midpoint $gate_end] gate_x gate_y
+    via metal1 metal2 $gate_x $gate_y
+    hwire metal2 $gate_y 0.3 74 $gate_x
+    offset::riser gate 74 $gate_y $height
     vwire metal1 75.55 0.23 $ring 19.265
     offset::ties 19.265 75.55
 
@@ -501,12 +501,22 @@ proc offset_loop {} {
     via metal2 metal3 80.5 $out_y
     offset::riser out 80.5 $out_y $height
 
+    # gate capacitor right of the gate resistor, its top plate on the gate end
+    set cg [device xcg $mim 78.5 6 {w 21 l 21}]
+    lassign [dict get $cg bbox] x1 y1 cg_right
+    set plate [lindex [dict get $cg top] 0]
+    via metal2 metal4 $gate_x $gate_y
+    hwire metal4 $gate_y 1.0 $gate_x [expr {[lindex $plate 0] + 1}]
+    vwire metal3 [expr {$x1 + 2}] 1.0 4 $y1
+    via metal1 metal3 [expr {$x1 + 2}] 4
+
     # c2, bottom plates merged into vdd
-    set c2 [device xc2 $mim 84 6 {w 29.8 l 29.8 nx 3 ny 3}]
+    set c2_x [expr {ceil($cg_right) + 1}]
+    set c2 [device xc2 $mim $c2_x 6 {w 29.8 l 29.8 nx 3 ny 3}]
     lassign [dict get $c2 bbox] x1 y1 x2 y2
     rect metal3 $x1 $y1 $x2 $y2
-    vwire metal3 86 1.0 4 $y1
-    via metal1 metal3 86 4
+    vwire metal3 [expr {$x1 + 2}] 1.0 4 $y1
+    via metal1 metal3 [expr {$x1 + 2}] 4
 
     # c2 top plates bussed above the array
     set bar_y [expr {$y2 + 0.9}]
