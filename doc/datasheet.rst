@@ -217,22 +217,23 @@ Every tail, pair, follower and integrator window keeps its margin over a PRBS7 p
 Model
 -----
 
-``model/rx_frontend.sv`` is a real-number model of rx_frontend with the same pins (iin and ibias as currents, vdd and vss as voltages, outp and outn as voltages, g1 and g0 as logic). It runs in Icarus Verilog (``iverilog -g2012``) on a fixed step of 100 ps, and each block is a few lines of its equations:
+``model/rx_frontend.sv`` is a real-number model of rx_frontend with the same pins (iin and ibias as currents, vdd and vss as voltages, outp and outn as voltages, g1 and g0 as logic). It runs in Icarus Verilog (``iverilog -g2012``) on a fixed step (100 ps by default, 250 ps in the power-up testbench, 10 ps in the tone testbench), and each block is a few lines of its equations:
 
 ==============  ============================================================================================
 Block           Model
 ==============  ============================================================================================
-TIA pair        vd - vt = R (iin - isink), one pole
-vga1, vga2      gain and pole for each level of its gain pin, tanh limits with their own top and bottom
+TIA pair        vd - vt = R (iin - isink), shaped by (1 + N1 s) / (1 + D1 s + D2 s^2)
+vga1, vga2      gain and shape for each level of its gain pin, tanh limits with their own top and bottom
 steering pair   tanh of the integrator 2 output against vdd, for each level of g1, added at the stage-1 output
-buffer          gain, pole, offset and output common mode
+buffer          gain, shape, offset and output common mode
 return loop     OTA 1 as a tanh-limited transconductance with its output conductance into C1, output window,
                 sink as a degenerated square law, vg = vth + r i + k sqrt(i)
-offset loop     1 MHz input filter, OTA 2 as above for each level of g0 into C2 tied to vdd, output window
+offset loop     1 MHz input filter, OTA 2 as above for each level of g0 into C2 tied to vdd, output window,
+                the mirror's push fading like a triode's current as C2 leaves it no headroom near vdd
 bias            every current limit scales with ibias, which ramps with the supply
 ==============  ============================================================================================
 
-Both integrators start where the transistors do at power-up (C1 at 0 V, C2 at vdd). The model testbench ``model`` (``scripts/model.tcl``) characterises the extracted core at the corner on its own: the whole front end at 20 uA for the rest point and the reference transimpedance, then each block with its neighbours held at rest by voltage sources and both loops open (gain and pole from AC, limits and OTA curves from operating points swept one by one, C1, C2 and the OTA output conductances from the current into the held integrator node at 10 kHz, the sink's current out of the held TIA input). It writes ``params.svh`` and ``params.txt`` in its run folder, runs the transistors' power-up and the model, and prints both figures and the transistors' own power-up time. Nothing is carried from one run to another.
+Both integrators start where the transistors do at power-up (C1 at 0 V, C2 at vdd). The model testbench ``model`` (``scripts/model.tcl``) characterises the extracted core at the corner on its own: the whole front end at 20 uA for the rest point and the reference transimpedance, then each block with its neighbours held at rest by voltage sources and both loops open (gain from AC at 10 MHz and a zero and two poles fitted to the block's own AC run from 10 MHz to 1.2 GHz, limits and OTA curves from operating points swept one by one, C1, C2 and the OTA output conductances from the current into the held integrator node at 10 kHz, the sink's current out of the held TIA input). It writes ``params.svh`` and ``params.txt`` in its run folder, runs the transistors' power-up and an AC run of the whole front end, then the model's power-up and a run of tones stepped across the model's roll-off (``model/rx_frontend_tone_tb.sv``), and prints the figures of both side by side. None of the compared figures is fitted by the characterisation except the 10 MHz transimpedance. Nothing is carried from one run to another.
 
 ================  ===================  ==================  =====================  ==================
 Corner, code      Transistors, 10 MHz  Model less the      Power-up, transistors  Power-up, model
@@ -252,7 +253,7 @@ ff_hot, 3         79.53                0.0011              15.4                 
 
 The table is from the model testbench in the whole run of ``signoff run signoff/habrix.toml`` on commit b239bc4 (extracted core, all five corners). The transimpedance agrees closely because the model's gains are the blocks' own gains at 10 MHz taken below their poles. The figure checks that the blocks, characterised apart, compose to the whole front end and that the model's signal path carries them. The power-up times agree within 1.8 us (ff_hot, code 3) wherever the transistors leave the 20 mV band, the model being the slower at every corner and code. At ff_hot and code 0 the transistors' output never leaves the band, while the model's leaves it and returns at 9.4 us. Code 3 is now the slower code at power-up, because the offset loop crosses over at the same frequency at every code instead of 1.6 times faster at code 3. In every run the model's return integrator already rises during the supply ramp, where the transistors' stays at 0 V until the supply is up (power-up picture above).
 
-A link-level testbench instantiates ``rx_frontend`` from ``model/rx_frontend.sv`` with the parameters of one corner, taken from ``params.svh`` in a run folder of the model testbench (its macro ``RX_PARAMETERS`` lists them all), and drives iin with the photocurrent in amperes and ibias with 20 uA. The model has no noise and no mismatch, and its signal path has one pole a block, so eye shapes and jitter still come from the transistors.
+A link-level testbench instantiates ``rx_frontend`` from ``model/rx_frontend.sv`` with the parameters of one corner, taken from ``params.svh`` in a run folder of the model testbench (its macro ``RX_PARAMETERS`` lists them all), and drives iin with the photocurrent in amperes and ibias with 20 uA. The model has no noise and no mismatch, and its signal path has a zero and two poles a block, so eye shapes and jitter still come from the transistors.
 
 ``make ramp`` runs a record too long for CI through the model with the parameters of ``make model`` at tt, code 3: power-up in the dark, then the light rises from 0 to 36 uA over 1 ms. The output stays within 1.1 mV of zero from the end of the dark period to the end of the ramp, its largest excursion being at the start in the dark (``make ramp`` on commit b239bc4). Integrator 1 moves from 0.60 V to 1.17 V and integrator 2 from 1.12 V to 1.20 V, inside its window of 0.63 V to 1.67 V, because the offset loop absorbs the error that the return loop's finite gain leaves at the TIA outputs. The model is not checked against the transistors in the dark.
 
