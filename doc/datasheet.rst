@@ -205,7 +205,7 @@ return_loop     50 kohm input filter, PMOS-input 5T OTA (160 um pair) with 60 ko
                 sink on 6 kohm
 offset_loop     1 MHz input filter, NMOS-input 5T OTA with 22 kohm sources and 47 kohm more at g0 = 1, C2 of 16 pF   59 uA
                 to vdd, filtered reference diode, steering pair with 1.2 kohm degeneration at g1 = 0 and 3.2 kohm
-                at g1 = 1
+                at g1 = 1, its gate held to vdd by 1 pF as its reference is
 bias            20 uA diode, 50 kohm and 2 pF filter to nbias                                                        20 uA
 decoupling      about 120 pF of gate oxide between vdd and vss
 ==============  ===================================================================================================  =================
@@ -260,7 +260,7 @@ A link-level testbench instantiates ``rx_frontend`` from ``model/rx_frontend.sv`
 Layout
 ------
 
-The core is 613 um by 124 um (75,900 um2). ``make layout`` draws it with Magic from the kit's device generators (``layout/rx_core.tcl``), and it is clean in the kit's KLayout DRC deck and Magic's full rules, and matches circuits/rx_core.sp in LVS (``signoff run signoff/rx_core.toml``). The blocks stand in one row on shared supply rails, in signal order: bias, return loop, the TIA pair, vga1, vga2, the steering cell of the offset loop, and the offset integrator with C2. The TIA and dummy inverters, both VGA input pairs and both OTA input pairs are common-centroid, and the split tails, loads, degeneration resistors, the sink and the return OTA's mirror are mirrored groups. In each VGA cell the always-on and the steered tail of each side share rows of 10.75 um fingers, mirrored about the cell's middle, with the steering switches beside them and the make-before-break drive in two blocks below. The source capacitor is two units back to back on that middle between the degeneration resistors, so that csp and csn each carry one bottom plate (11.16 and 11.19 fF extracted in vga1). The steering pair sits beside vga2, so the stage outputs run on short, thin tracks just above the VGAs and only slow nets cross to the integrator. The gain lines change while data arrives, so each runs on a track of its own with a vss track between it and the signal tracks, enters each stage at its middle, and passes both sides of every differential net alike (within 0.1 fF extracted). g0 also runs beside a vss track where it passes the steering gate of the offset loop, whose 10 kohm and 40 fF turned 3 fF of coupling into 20 mV glitches at the output. The picture is drawn from the built GDS by ``scripts/layoutplot.py``.
+The core is 959 um by 138 um (132,200 um2). ``make layout`` draws it with Magic from the kit's device generators (``layout/rx_core.tcl``), and it is clean in the kit's KLayout DRC deck and Magic's full rules, and matches circuits/rx_core.sp in LVS (``signoff run signoff/rx_core.toml``). The blocks stand in one row on shared supply rails: the core's decoupling capacitor, bias, the TIA supply filter's capacitor, the return loop, the TIA pair with its supply resistor, vga1, vga2, the steering cell of the offset loop, and the offset integrator with C2. A 10 um strap under the rails carries vss on metal1 to metal3 and vdd on metal4 and metal5, labelled as the supply pins, with vdd stacks down to the rail at least every 60 um, so that no block sits more than about 1 ohm of rail from the strap. vtia runs from its capacitor to the TIA pair on a 6 um metal5 strap. iin and vpd leave the core side by side at its top edge. The two inputs are drawn alike: iin runs over the return loop to the sink, and din has a stub of the same length beside it that ends at the idle copy of the sink, so that both carry 52.6 fF of wiring and couple 4.8 to 4.9 fF to their own TIA outputs (inputcaps, extracted). The TIA and dummy inverters, both VGA input pairs and both OTA input pairs are common-centroid, and the split tails, loads, degeneration resistors, the sink and the return OTA's mirror are mirrored groups. In each VGA cell the always-on and the steered tail of each side share rows of 10.75 um fingers, mirrored about the cell's middle, with the steering switches beside them and the make-before-break drive in two blocks below. The source capacitor is two units back to back on that middle between the degeneration resistors, so that csp and csn each carry one bottom plate (11.16 and 11.19 fF extracted in vga1). The steering pair sits beside vga2, so the stage outputs run on short, thin tracks just above the VGAs and only slow nets cross to the integrator. The gain lines change while data arrives, so each runs on a track of its own with a vss track between it and the signal tracks, enters each stage at its middle, and passes both sides of every differential net alike (within 0.1 fF extracted). g0 also runs beside a vss track where it passes the steering gate of the offset loop, whose 10 kohm and 40 fF turned 3 fF of coupling into 20 mV glitches at the output. The picture is drawn from the built GDS by ``scripts/layoutplot.py``.
 
 .. image:: layout.png
 

@@ -208,3 +208,8 @@ Return loop out of range above 40 uA
 ------------------------------------
 
 With 60 uA of DC light the output sat 89 mV off at ss_cold and 160 mV off at ss_hot (light_range, schematic), because the sink needed about 1.6 V on its gate (0.6 V across its 10 kohm source resistor, its gate-source voltage and the body effect) where OTA 1 reaches 1.24 V at ss_hot before its output device leaves saturation. Integrator 1 ran out near 40 uA at ss_hot. A lower source resistor alone (5 kohm with a sink twice as wide) met the range, but raised the return crossover from 54 to 94 kHz and the low-frequency corner to 110 kHz at tt. The sink is now an lvt device twice as wide on 6 kohm, and OTA 1 has half its tail current (1 uA) with 60 kohm in each source, which brings the crossover back to 54.5 kHz. The OTA then rested up to 76 mV from the sink's gate, which the return loop leaves as offset at the TIA outputs and a gain change amplifies. A mirror of 8 um by 6 um brings the rest within 35 mV at every corner. The range now ends between 80 and 90 uA at ss_hot and between 90 and 100 uA at ss_cold, the output stays within 1.4 mV of zero at 0 and 60 uA at every corner, power-up is about 2.5 us slower (24.5 us at ss_cold), and the noise at tt rose by 1.3 nA at code 0 (schematic).
+
+Steering gate behind its resistor
+---------------------------------
+
+On the first extraction with the supply filter drawn, psrr read 9.4 uA/V at 100 MHz at tt against 3.0 uA/V on the schematic, and 12.7 uA/V at ss_cold against its 12 uA/V row. Referring the ripple to the input stage by stage put the difference in stage 1, and removing the extracted capacitors block by block put it in the offset loop. Both steering gates follow the supply at 100 MHz, refg through its 1.8 pF to vdd and gate through C2 and the 10 kohm gate resistor. The gate track's 34 fF to vss behind that resistor made the gate lag refg by 0.18 rad, and the steering pair turned the difference into current in the stage-1 loads. 1 pF from the gate to vdd makes the gate follow as refg does, which brings psrr at tt to 2.6 uA/V and the worst corner to 8.5 uA/V (ff_cold, extracted). The gate's pole moves to 19 MHz, far above the offset loop's crossover.
