@@ -25,12 +25,13 @@ xmsd din vss vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=20 ad=2.9 as=2.9 pd
 * where the vga1 tails have the least headroom
 xrsupply vdd vtia sky130_fd_pr__res_generic_po w=10 l=5
 * about 120 pF of gate oxide, four times denser than mim
-xcsupply vss vtia vss vss sky130_fd_pr__nfet_01v8 w=50 l=5 nf=10 m=56 ad=7.25 as=8.7 pd=27.9 ps=33.5
+* 20 um channels keep the finger count, and with it the simulation time, low, for about 8 ohm of channel resistance
+xcsupply vss vtia vss vss sky130_fd_pr__nfet_01v8 w=176 l=20 nf=8 m=4 ad=25.5 as=31.9 pd=96 ps=120
 
 * supply decoupling, about 120 pF
 * with the package's 1 nH a pin a neighbour's 400 MHz edges ring near 800 MHz, and both inputs follow
 * the rings against the board, so a dummy mim 12 % off the photodiode would turn them into signal
-xcdecouple vss vdd vss vss sky130_fd_pr__nfet_01v8 w=50 l=5 nf=10 m=56 ad=7.25 as=8.7 pd=27.9 ps=33.5
+xcdecouple vss vdd vss vss sky130_fd_pr__nfet_01v8 w=176 l=20 nf=8 m=4 ad=25.5 as=31.9 pd=96 ps=120
 
 * vga
 xvga1 vd vt v1p v1n g1 nbias vdd vss vga1

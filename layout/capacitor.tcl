@@ -1,10 +1,10 @@
-proc mos_capacitor {name gate_net rows w nf} {
+proc mos_capacitor {name gate_net rows w l nf} {
     cellname create $name
     load $name
 
     # stacked rows share a ring side, gate contacts on top only so that
     # every stripe drops straight to the ring below
-    set params [list w $w l 5 nf $nf botc 0 viagb 100]
+    set params [list w $w l $l nf $nf botc 0 viagb 100]
     set y 5.5
     for {set i 0} {$i < $rows} {incr i} {
         set c [device c$i sky130_fd_pr__nfet_01v8 0 $y $params]

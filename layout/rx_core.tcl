@@ -15,8 +15,8 @@ steering
 
 # mos capacitors, each 120 fingers of 23.35 by 5 um (2802 um of gate against the
 # schematic's 2800), low enough to stay under the top tracks
-mos_capacitor decoupling vdd 4 23.35 30
-mos_capacitor tia_supply vtia 4 23.35 30
+mos_capacitor decoupling vdd 4 22 20 8
+mos_capacitor tia_supply vtia 4 22 20 8
 
 cellname create rx_core
 load rx_core
