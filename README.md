@@ -1,6 +1,6 @@
 # Habrix
 
-Habrix is the receiver front end of a short-reach optical link in SKY130. It turns a photodiode current into a differential voltage with DC coupling all the way, with no coupling capacitor. A shunt-feedback inverter TIA and a matched dummy TIA form a pseudo-differential pair. A two-stage degenerated VGA sets four gains about 6.3 dB apart, and source followers drive the output pins. At its low setting each VGA stage runs its pair on part of its tail current and steers the rest of its tail current, at the drains, into a common node fed by two bleeder resistors from the loads, so that the split tails' noise stays below the specification's limit at every gain code. The tail gates never switch, so a gain change while data arrives draws no charge from the shared bias line. Two gm-C integrators keep the output centred: the return loop sinks the average photocurrent at the TIA input, and the offset loop steers current into the stage-1 loads. The offset loop tracks the gain code ahead of its capacitor: g0 cuts its OTA's transconductance as stage 2 gains, and g1 raises its steering gain as the stage-1 bleeder lowers the impedance where the correction is injected. A voltage on the capacitor therefore makes the same correction at every code, and the loop crosses over at the same frequency at every code within 10 %. The core is drawn in Magic from the kit's device generators, and every row is held on its extracted netlist. A real-number SystemVerilog model, whose parameters come from block simulations of the extracted core at the same corner, stands in for the transistors in long records.
+Habrix is the receiver front end of a short-reach optical link in SKY130. It turns a photodiode current into a differential voltage with DC coupling all the way, with no coupling capacitor. A shunt-feedback inverter TIA and a matched dummy TIA form a pseudo-differential pair. The dummy's 300 fF returns to its own pin, vpd, which joins the photodiode's cathode, and both TIAs are fed through an RC filter inside the core, so that supply ripple and ground bounce reach both inputs alike and little of them reaches either. A two-stage degenerated VGA sets four gains about 6.3 dB apart, and source followers drive the output pins. At its low setting each VGA stage runs its pair on part of its tail current and steers the rest of its tail current, at the drains, into a common node fed by two bleeder resistors from the loads, so that the split tails' noise stays below the specification's limit at every gain code. The tail gates never switch, so a gain change while data arrives draws no charge from the shared bias line. Two gm-C integrators keep the output centred: the return loop sinks the average photocurrent at the TIA input, and the offset loop steers current into the stage-1 loads. The offset loop tracks the gain code ahead of its capacitor: g0 cuts its OTA's transconductance as stage 2 gains, and g1 raises its steering gain as the stage-1 bleeder lowers the impedance where the correction is injected. A voltage on the capacitor therefore makes the same correction at every code, and the loop crosses over at the same frequency at every code within 10 %. The core is drawn in Magic from the kit's device generators, and every row is held on its extracted netlist. A real-number SystemVerilog model, whose parameters come from block simulations of the extracted core at the same corner, stands in for the transistors in long records.
 
 ```
  photodiode         +---------------- rx_core (drawn, layout/) -----------------------+
@@ -76,7 +76,7 @@ Both commands install what they need from the distribution where it is missing (
 
 | target | what it does |
 |---|---|
-| `make model` | the model testbench at typical, gain codes 0 and 3: block runs, the model in Icarus Verilog, its two figures and the transistors' power-up time |
+| `make model` | the model testbench at typical, gain codes 0 and 3: block runs, the model in Icarus Verilog, and the model against the transistors (transimpedance, bandwidth, power-up) |
 | `make ramp` | after `make model`, a 1 ms light ramp from dark to 36 uA through the model at code 3 (results in doc/datasheet.rst) |
 | `make op` | the operating-point table `doc/operating_point.rst`, all five corners on the schematic |
 | `make noise` | the output noise at tt broken down by device at every gain code, fingers of one drawn device together, into build/noise_breakdown.txt |
