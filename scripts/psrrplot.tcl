@@ -15,7 +15,7 @@ proc psrrplot::main {arguments} {
     set curves {}
     foreach {corner path} [lrange $arguments 1 end] {
         model::curve $path
-        lappend curves "'$path' using 1:2 with lines lw 1.2 title '$corner'"
+        lappend curves "'$path' using 1:2 with lines lw 1.2 title '$corner' noenhanced"
     }
     set script [join [list \
             "set terminal pngcairo size 640,400 font ',10'" \
