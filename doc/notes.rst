@@ -213,3 +213,8 @@ Steering gate behind its resistor
 ---------------------------------
 
 On the first extraction with the supply filter drawn, psrr read 9.4 uA/V at 100 MHz at tt against 3.0 uA/V on the schematic, and 12.7 uA/V at ss_cold against its 12 uA/V row. Referring the ripple to the input stage by stage put the difference in stage 1, and removing the extracted capacitors block by block put it in the offset loop. Both steering gates follow the supply at 100 MHz, refg through its 1.8 pF to vdd and gate through C2 and the 10 kohm gate resistor. The gate track's 34 fF to vss behind that resistor made the gate lag refg by 0.18 rad, and the steering pair turned the difference into current in the stage-1 loads. 1 pF from the gate to vdd makes the gate follow as refg does, which brings psrr at tt to 2.6 uA/V and the worst corner to 8.5 uA/V (ff_cold, extracted). The gate's pole moves to 19 MHz, far above the offset loop's crossover.
+
+Simulation time of the MOS capacitors
+-------------------------------------
+
+The two 120 pF MOS capacitors were first drawn as rows of 5 um channels, 120 fingers each, which extraction lists as 240 transistors beside the core's 460 devices. The eye testbench then ran out of its 10 minutes at tt under a loaded machine, and a 30 ns piece of it took 41 s against 26 s without the capacitors. The capacitors are now drawn with 20 um channels in 32 fingers each, the same gate area. The channel then adds about 8 ohm in series by estimate, which the lumped transistor model does not show, against the filter's 24 ohm and the package's 10 ohm characteristic impedance.
