@@ -163,6 +163,10 @@ Input-referred current noise density at code 3 (``signoff sim signoff/habrix.tom
 
 .. image:: noise_tt.png
 
+Supply rejection at code 3, the differential output per volt of ripple on vdd referred to the input by the same run's transimpedance at each frequency, at tt and at ff_cold, the worst corner at 100 MHz (``make plots``, psrr testbench, extracted). It stays near 2 to 3 uA/V up to about 20 MHz at both corners and rises above that, faster at ff_cold, where the MIM is 12 % below the photodiode.
+
+.. image:: psrr.png
+
 Loop gain of both loops at code 3 (``signoff sim signoff/habrix.toml loops --corner tt --at gain=3``, extracted). The return loop crosses unity at 51.5 kHz with 94.5 deg of phase margin and the offset loop at 54.3 kHz with 88.0 deg. The offset loop crosses within 1 % of that at every code at tt and within 10 % at every corner. Neither integrator is ideal. The OTA output conductance limits the loop gain at 1 Hz to 20.7 dB for the return loop and 30.2 dB for the offset loop, and the offset loop absorbs what the return loop leaves.
 
 .. image:: loops_tt.png
