@@ -60,7 +60,7 @@ Three connections break that match and must be avoided:
 - vpd taken from the rail ahead of the cathode's filter puts the unfiltered ripple on the dummy alone. It enters through 300 fF at about 190 uA/V at 100 MHz, so 10 mV of ripple gives 1.9 uA at the input, about 23 mV at the output at code 3.
 - A floating vpd leaves the dummy 100 fF to 200 fF short of the photodiode.
 
-Ripple on vdd moves both inputs with the inverters' trip point. An RC filter inside the core (24 ohm and about 120 pF) feeds the TIA pair, so at 100 MHz only about half of the ripple reaches the inputs. What remains becomes signal in proportion to the difference between the dummy's capacitance and the photodiode's. The dummy's MIM moves by about 12 % with the capacitor corner while an external photodiode does not, and that difference sets the supply rejection at the corners: @PSRR_TT@ at tt and @PSRR_WORST@ at worst, referred to the input at 100 MHz, and @PSRR250_WORST@ at 250 MHz (curve below). A photodiode 12 % off its nominal 300 fF leaves the same at tt. Ground bounce enters the same way. 5.4 mA drawn for 50 ps every 2.5 ns from vdd into vss, with 1 nH and 0.2 ohm on each supply pin, moves the output by at most @BOUNCE_WORST@ referred to the input. The core decouples its own supply with a further 120 pF of gate oxide, which keeps the package's resonance below the second harmonic of such edges.
+Ripple on vdd moves both inputs with the inverters' trip point. An RC filter inside the core (24 ohm and about 120 pF) feeds the TIA pair, so at 100 MHz only about half of the ripple reaches the inputs. What remains becomes signal in proportion to the difference between the dummy's capacitance and the photodiode's. The dummy's MIM moves by about 12 % with the capacitor corner while an external photodiode does not, and that difference sets the supply rejection at the corners: 2.6 uA/V at tt and 8.5 uA/V (ff_cold) at worst, referred to the input at 100 MHz, and 10.0 uA/V at 250 MHz (curve below). A photodiode that differs from 300 fF makes the same kind of difference at every corner, which the testbenches cover only through the capacitor corners. Ground bounce enters the same way. 5.4 mA drawn for 50 ps every 2.5 ns from vdd into vss, with 1 nH and 0.2 ohm on each supply pin, moves the output by at most 0.14 uA (ss_cold, ground_bounce row) referred to the input. The core decouples its own supply with a further 120 pF of gate oxide, which keeps the package's resonance below the second harmonic of such edges.
 
 Gain codes
 ----------
@@ -116,35 +116,44 @@ Electrical characteristics
 
 Each worst figure is the one nearest its limit over the five sign-off corners (tt, ss_cold and ss_hot at 1.62 V, ff_cold and ff_hot at 1.98 V, 0 C and 85 C, resistors and capacitors at the matching extreme) and, where a row asks, over gain codes and mismatch samples. Every figure in the table comes from the last whole run of ``signoff run signoff/habrix.toml``, the sign-off step of ``make test`` (results table in the README).
 
-===================================================  ==============  =====================  =============  =========
-Characteristic                                       tt              Worst                  Limit          Source
-===================================================  ==============  =====================  =============  =========
-Transimpedance, code 3, 10 MHz                       82.3 dBohm      79.5 dBohm, ff_hot     78 dBohm min   extracted
--3 dB bandwidth, code 3                              380 MHz         353 MHz, ss_hot        250 MHz min    extracted
-Low-frequency corner, any code                       79 kHz          94 kHz, ff_cold        150 kHz max    extracted
-Gain span, code 3 over code 0                        19.0 dB         18.6 dB, ff_hot        18 dB min      extracted
-Gain steps                                           5.5 to 6.7 dB   5.3 to 6.9 dB          4.5 to 7.5 dB  extracted
-Input-referred noise, 1 kHz to 250 MHz, code 3       76.4 nA         tt only                200 nA max     extracted
-Input-referred noise, codes 0 to 2, highest          181 nA, code 0  tt only                200 nA max     extracted
-Supply current at 1.8 V, with the bias reference     3.44 mA         tt only                10 mA max      extracted
-Return-loop phase margin, any code                   94.5 deg        94.5 deg, ff_hot       60 deg min     extracted
-Offset-loop phase margin, any code                   88.0 deg        87.2 deg, ss_cold      60 deg min     extracted
-TIA peaking, any code                                0 dB            0.11 dB, ss_cold       1 dB max       extracted
-PRBS7 eye opening over the mean level difference     0.993           0.988, ss_hot          0.6 min        extracted
-PRBS7 eye opening at code 0                          0.996           0.955, ss_cold         0.6 min        extracted
-Output offset, 30 mismatch samples                   6.1 mV          6.6 mV, ss_cold        20 mV max      extracted
-Output offset under PRBS7, 3 samples                 5.7 mV          5.9 mV, ss_cold        20 mV max      extracted
-Output 30 to 35 us after power-up                    0.30 mV         2.8 mV, ss_hot         20 mV max      extracted
-Gain-change excursion, DC light                      2.7 mV          4.8 mV, ss_cold        20 mV max      extracted
-Gain-change excursion, 3 samples                                     14.0 mV, ss_cold       20 mV max      extracted
-nbias move over the gain changes                     3.5 mV          4.3 mV, ss_hot         10 mV max      extracted
-Buffer outputs over the gain changes                 0.60 to 0.70 V  0.29 V, ss_cold and    0.2 to 1.2 V   extracted
-                                                                     1.10 V, ff_hot, data
-Model transimpedance less the transistors', 10 MHz   0.0008 dB       0.0011 dB, ff_cold     0.5 dB max     model
-Model power-up until within 20 mV, codes 0 and 3     20.6 us         24.4 us, ss_hot        30 us max      model
-===================================================  ==============  =====================  =============  =========
+====================================================  ==============  =====================  =============  =========
+Characteristic                                        tt              Worst                  Limit          Source
+====================================================  ==============  =====================  =============  =========
+Transimpedance, code 3, 10 MHz                        82.3 dBohm      79.5 dBohm, ff_hot     78 dBohm min   extracted
+-3 dB bandwidth, code 3                               392 MHz         363 MHz, ss_hot        250 MHz min    extracted
+Low-frequency corner, any code                        75 kHz          89 kHz, ff_cold        150 kHz max    extracted
+Gain span, code 3 over code 0                         19.0 dB         18.6 dB, ff_hot        18 dB min      extracted
+Gain steps                                            5.5 to 6.7 dB   5.3 to 6.9 dB          4.5 to 7.5 dB  extracted
+Input-referred noise, 1 kHz to 250 MHz, code 3        78.7 nA         tt only                200 nA max     extracted
+Input-referred noise, codes 0 to 2, highest           180 nA, code 0  tt only                200 nA max     extracted
+Supply current at 1.8 V, with the bias reference      3.35 mA         tt only                10 mA max      extracted
+Supply rejection at 100 MHz, referred to the input    2.6 uA/V        8.5 uA/V, ff_cold      12 uA/V max    extracted
+Supply rejection at 250 MHz, referred to the input    4.5 uA/V        10.0 uA/V, ff_cold     none           extracted
+Ground bounce, referred to the input, peak to peak    0.04 uA         0.14 uA, ss_cold       0.3 uA max     extracted
+Output offset with 0 uA and 60 uA of DC light         1.05 mV         1.36 mV, ss_hot        20 mV max      extracted
+Wiring of iin against din, difference                 0.13 %          one extraction         5 % max        extracted
+Coupling iin to vt against din to vd, difference      1.3 %           one extraction         5 % max        extracted
+Return-loop phase margin, any code                    91.7 deg        91.7 deg, tt           60 deg min     extracted
+Offset-loop phase margin, any code                    88.1 deg        87.2 deg, ss_cold      60 deg min     extracted
+TIA peaking, any code                                 0 dB            0.21 dB, ss_cold       1 dB max       extracted
+PRBS7 eye opening over the mean level difference      0.992           0.975, ss_cold         0.6 min        extracted
+PRBS7 eye opening at code 0                           0.996           0.944, ss_cold         0.6 min        extracted
+Output offset, 30 mismatch samples                    8.6 mV          8.9 mV, ss_cold        20 mV max      extracted
+Output offset under PRBS7, 3 samples                  3.8 mV          3.8 mV, tt             20 mV max      extracted
+Output 30 to 35 us after power-up                     1.2 mV          6.5 mV, ss_hot         20 mV max      extracted
+Gain-change excursion, DC light                       2.2 mV          3.6 mV, ss_cold        20 mV max      extracted
+Gain-change excursion, 3 samples                                      14.6 mV, ss_cold       20 mV max      extracted
+nbias move over the gain changes                      3.5 mV          4.3 mV, ss_hot         10 mV max      extracted
+Buffer outputs over the gain changes                  0.60 to 0.70 V  0.29 V, ss_cold and    0.2 to 1.2 V   extracted
+                                                                      1.10 V, ff_hot, data
+Model transimpedance less the transistors', 10 MHz    0.0022 dB       0.0028 dB, ff_cold     0.5 dB max     model
+Model power-up until within 20 mV, codes 0 and 3      21.1 us         25.4 us, ss_cold       30 us max      model
+Model bandwidth over the transistors', less one       0.01 %          0.82 %, ss_hot, code 0 10 % max       model
+Model time to within 50 mV less the transistors'      -0.82 us        -0.91 us, ss_cold      3 us max       model
+Model mean from 25 to 30 us less the transistors'     0.26 mV         2.28 mV, ss_cold       5 mV max       model
+====================================================  ==============  =====================  =============  =========
 
-The limits of the gain-change rows are the project's own, since the specification names no gain change. The transistors' own power-up time, printed by the model testbench beside the model's, is 19.2 us at tt and 22.9 us at ss_cold, code 3. Under PRBS7 the mean output moves by less than 0.2 mV from the offset of the same mismatch sample without data. The data_offset testbench prints this shift (shift_mv), -0.03 to -0.17 mV over the three samples at ss_cold, against -4.4 to -5.5 mV before the return OTA had its input filter, which now keeps the data at the TIA outputs out of that OTA.
+The limits of the gain-change, supply-rejection, ground-bounce, light-range, input-match and model-comparison rows are the project's own, since the specification names none of them. The model rows compare the model with the transistors at codes 0 and 3, where the transistors' own time to within 20 mV is 21.6 us at tt and 26.0 us at ss_cold, code 3. The worst of the 30 mismatch samples is 8.9 mV against 6.6 mV before the TIA pair and return-loop repairs. The netlist gained devices, which changes the samples' draws, and over 30 samples at ss_cold on the schematic the spread is about the same (sigma 4.0 mV against 3.6 mV).
 
 Curves
 ------
@@ -197,7 +206,7 @@ Blocks
 ==============  ===================================================================================================  =================
 Block           Contents                                                                                             Current, tt
 ==============  ===================================================================================================  =================
-tia, dummy tia  lvt inverter (6.6 um NMOS at 0.18 um, 70 um PMOS), 4.6 kohm rf with 12 fF across, fed together    @ITIA@ mA each
+tia, dummy tia  lvt inverter (6.6 um NMOS at 0.18 um, 70 um PMOS), 4.6 kohm rf with 12 fF across, fed together    0.87 mA each
                 through 24 ohm and about 120 pF, the dummy's 300 fF MIM to vpd beside an idle copy of the sink
 vga1            lvt pair, split 300 uA tails (100 uA into the sources at g1 = 0, the rest steered to the bleeder      0.6 mA
                 node), 1.7 kohm loads, 3.3 kohm bleeders at g1 = 0, 1.1 or 3.5 kohm degeneration, 72 fF source
@@ -239,23 +248,24 @@ bias            every current limit scales with ibias, which ramps with the supp
 
 Both integrators start where the transistors do at power-up (C1 at 0 V, C2 at vdd). The model testbench ``model`` (``scripts/model.tcl``) characterises the extracted core at the corner on its own: the whole front end at 20 uA for the rest point and the reference transimpedance, then each block with its neighbours held at rest by voltage sources and both loops open (gain from AC at 10 MHz and a zero and two poles fitted to the block's own AC run from 10 MHz to 1.2 GHz, limits and OTA curves from operating points swept one by one, C1, C2 and the OTA output conductances from the current into the held integrator node at 10 kHz, the sink's current out of the held TIA input). It writes ``params.svh`` and ``params.txt`` in its run folder, runs the transistors' power-up and an AC run of the whole front end, then the model's power-up and a run of tones stepped across the model's roll-off (``model/rx_frontend_tone_tb.sv``), and prints the figures of both side by side. None of the compared figures is fitted by the characterisation except the 10 MHz transimpedance. Nothing is carried from one run to another.
 
-================  ===================  ==================  =====================  ==================
-Corner, code      Transistors, 10 MHz  Model less the      Power-up, transistors  Power-up, model
-                  (dBohm)              transistors (dB)    (us)                   (us)
-================  ===================  ==================  =====================  ==================
-tt, 0             63.39                0.0006              12.9                   13.9
-tt, 3             82.34                0.0008              19.2                   20.6
-ss_cold, 0        65.04                0.0004              16.4                   16.8
-ss_cold, 3        84.30                0.0004              22.9                   24.2
-ss_hot, 0         64.47                -0.0006             15.0                   16.5
-ss_hot, 3         83.68                -0.0002             22.7                   24.4
-ff_cold, 0        61.67                0.0006              10.5                   11.4
-ff_cold, 3        80.34                0.0011              16.1                   17.4
-ff_hot, 0         60.98                0.0006              0 (never out)          9.4
-ff_hot, 3         79.53                0.0011              15.4                   17.2
-================  ===================  ==================  =====================  ==================
+==========  ============  =================  ===============  ====================  ===============
+Corner,     Transistors,  Bandwidth (MHz),   Within 50 mV     Mean 25 to 30 us      Within 20 mV
+code        10 MHz        transistors,       (us), tr.,       (mV), transistors,    (us), tr.,
+            (dBohm)       model              model            model                 model
+==========  ============  =================  ===============  ====================  ===============
+tt, 0       63.39         485.2, 483.6       0, 0             -0.19, -0.12          14.1, 11.8
+tt, 3       82.34         392.3, 392.3       18.4, 17.6       -3.31, -3.04          21.6, 21.1
+ss_cold, 0  65.05         506.8, 505.7       0, 0             -0.97, -0.57          18.3, 15.9
+ss_cold, 3  84.31         429.7, 429.4       22.9, 22.0       -13.79, -11.51        26.0, 25.4
+ss_hot, 0   64.47         430.7, 434.3       0, 0             -1.62, -1.22          16.4, 13.4
+ss_hot, 3   83.68         363.3, 364.1       21.3, 20.4       -12.93, -11.94        25.4, 25.0
+ff_cold, 0  61.66         525.9, 523.7       0, 0             0.08, 0.08            11.3, 0
+ff_cold, 3  80.33         421.9, 421.3       15.3, 14.5       -0.59, -0.62          18.1, 17.7
+ff_hot, 0   60.96         439.0, 437.5       0, 0             -0.06, -0.04          0, 0
+ff_hot, 3   79.53         366.0, 365.3       7.1, 6.8         -1.09, -1.14          17.1, 16.6
+==========  ============  =================  ===============  ====================  ===============
 
-The table is from the model testbench in the whole run of ``signoff run signoff/habrix.toml`` on commit b239bc4 (extracted core, all five corners). The transimpedance agrees closely because the model's gains are the blocks' own gains at 10 MHz taken below their poles. The figure checks that the blocks, characterised apart, compose to the whole front end and that the model's signal path carries them. The power-up times agree within 1.8 us (ff_hot, code 3) wherever the transistors leave the 20 mV band, the model being the slower at every corner and code. At ff_hot and code 0 the transistors' output never leaves the band, while the model's leaves it and returns at 9.4 us. Code 3 is now the slower code at power-up, because the offset loop crosses over at the same frequency at every code instead of 1.6 times faster at code 3. In every run the model's return integrator already rises during the supply ramp, where the transistors' stays at 0 V until the supply is up (power-up picture above).
+The table is from the model testbench in the whole run of ``signoff run signoff/habrix.toml`` within CI on a clean clone of commit cd3d199 (extracted core, all five corners). The model's transimpedance at 10 MHz is within 0.003 dB of the transistors' everywhere, which checks that the blocks, characterised apart, compose to the whole front end. The bandwidth, the time to within 50 mV and the late mean are not fitted, and they agree within 0.82 %, 0.91 us and 2.3 mV. A time of 0 means that the output never leaves the band. The time to within 20 mV is printed but held by no row, because a record that stays just inside the band reads 0 (ff_cold, code 0, where the transistors leave 20 mV and the model does not). The model is the faster at power-up, by about 1 us to 50 mV at code 3, and its undershoot is smaller (power-up picture above). At code 0 neither output leaves 50 mV, so that row shows only that the model does not overshoot there.
 
 A link-level testbench instantiates ``rx_frontend`` from ``model/rx_frontend.sv`` with the parameters of one corner, taken from ``params.svh`` in a run folder of the model testbench (its macro ``RX_PARAMETERS`` lists them all), and drives iin with the photocurrent in amperes and ibias with 20 uA. The model has no noise and no mismatch, and its signal path has a zero and two poles a block, so eye shapes and jitter still come from the transistors.
 

@@ -168,13 +168,13 @@ The plan was reviewed before design work against the requirements alone, by work
      - 1 V of AC on the supply at code 3, referred to the input by the same run's transimpedance, gave 15.9 uA/V at 100 MHz and 43 uA/V at 250 MHz at ss_cold on the extracted core, because the TIA inputs follow the trip point, which follows vdd, and any difference in input capacitance between the TIA and its dummy turns that into signal.
      - The wiring is matched (C2). The inputs still followed vdd by 0.55, and the dummy's MIM differs from the photodiode by about 12 % at the capacitor corners, which alone gave 15.2 uA/V at ss_cold on the schematic. The TIA pair is now fed through 24 ohm and about 120 pF, so half of the ripple at 100 MHz reaches the inputs, and an idle copy of the return loop's sink gives din the drain capacitance that the sink puts on iin. The datasheet gives the curve and the application note on the cathode bias.
      - psrr testbench and its supply_rejection row at every corner, datasheet curve
-     - @C1_RESULT@
+     - Extracted: 2.6 uA/V at 100 MHz at tt and at most 8.5 uA/V at ff_cold, with 4.5 and 10.0 uA/V at 250 MHz. The first extraction with the filter gave 12.7 uA/V at ss_cold, because the offset loop's steering gate lagged its reference behind its gate resistor, and 1 pF from that gate to vdd mended it (``doc/notes.rst``).
    * - C2
      - serious
      - The inputs were not wired alike: iin carried 44.6 fF against 29.9 fF on din, and coupled 7.3 fF to vt against 4.2 fF from din to vd, because the iin column ran beside the vt column up to the pin.
      - Both input columns are drawn alike and rise to the top edge. iin leaves the pair away from the vt riser and runs over the return loop to the sink, and din has a stub of matching length beside it. The inputcaps testbench reads both nets' wiring from the extracted netlist. Reading the netlist at ae70288 with every capacitor on each net gave 51.7, 29.9, 8.2 and 4.2 fF rather than the figures above.
      - input_wiring_match and input_coupling_match rows (inputcaps), psrr row
-     - @C2_RESULT@
+     - Extracted: iin and din carry 52.56 and 52.63 fF of wiring (0.13 % apart), and couple 4.79 fF to vt and 4.86 fF to vd (1.3 % apart). The idle copy of the sink gives din 9.06 fF of drain capacitance against the sink's 9.18 fF on iin (tt, by a separate AC run of the extracted devices).
    * - C3
      - serious
      - The bandwidth at the crossing of ff, 1.98 V, 85 C and high resistors and capacitors was 237 MHz on the extracted core, and it was listed as out of reach after three attempts that all retuned sizes.
@@ -186,7 +186,7 @@ The plan was reviewed before design work against the requirements alone, by work
      - The model's transimpedance row compared the model with parameters fitted at the same 10 MHz, and the transistors' power-up time was printed but compared with nothing.
      - The model testbench also compares the -3 dB bandwidth (tones through the model against an AC run of the transistors), the time to stay within 50 mV and the mean output from 25 to 30 us, at codes 0 and 3. With one pole a block the bandwidth missed by up to 16 % at ss_cold, because the TIA is a complex pole pair and each VGA stage has a zero from its source capacitor. Each block is now a zero and two poles fitted to its own AC run. The model's OTA 2 held C2 at vdd at power-up where the transistors' mirror runs out of headroom, which made the model 7 us late to 50 mV at ff_hot, and the push now fades with the headroom.
      - model_bandwidth, model_powerup_50mv and model_powerup_late rows at codes 0 and 3, every corner
-     - @C4_RESULT@
+     - Over five corners and both codes the model's bandwidth is within 0.82 % of the transistors', its time to within 50 mV within 0.91 us, and its mean from 25 to 30 us within 2.3 mV (ss_cold, code 3). The transimpedance agrees within 0.003 dB and the model settles within 20 mV by 25.4 us at worst.
    * - C5
      - serious
      - The noise row names no gain code, so it holds at every code. Codes 0 and 1 gave 441 nA and 298 nA at tt. Broken down by device (``make noise``), the stage-2 split tails set code 0 and the stage-1 split tails code 1, each putting about i_n RL on its stage output at the low setting.
@@ -198,7 +198,7 @@ The plan was reviewed before design work against the requirements alone, by work
      - With 60 uA of DC light the output sat 125 mV off at ss_cold, because the sink's 10 kohm source resistor dropped 0.6 V and its gate needed more than integrator 1 reaches.
      - The sink is a 20 um lvt device on 6 kohm, and OTA 1 has a 1 uA tail with 60 kohm in each source, which keeps the crossover near 55 kHz, and an 8 um mirror, which keeps its rest within 35 mV of the sink's gate.
      - light_range_offset row at 0 and 60 uA, every corner; loops, startup, noise and low_corner rows
-     - @C6_RESULT@
+     - Extracted: the output stays within 1.4 mV of zero at 0 and 60 uA at every corner (1.36 mV, ss_hot, 60 uA). The range ends between 80 and 90 uA at ss_hot (schematic). The return loop keeps 91.7 deg of phase margin, start-up leaves at most 6.5 mV from 30 to 35 us, noise at code 0 is 180 nA at tt, and the low-frequency corner is at most 89 kHz.
    * - V1
      - serious
      - A gain change from code 0 to code 3 while PRBS7 arrives pulled nbias down by 124 mV at ss_cold (144 mV at ff_hot) for about 1.5 us, because 1 um gate switches charged about 5 pF of switched-tail gate straight from nbias. The buffer outputs reached 0.97 V (ss_cold) and 1.50 V (ff_hot), and with 20 uA of DC light the output moved by 32 mV at tt and took 7.8 us to settle to 2 mV.
@@ -234,7 +234,7 @@ The plan was reviewed before design work against the requirements alone, by work
      - Every testbench had an ideal vss shared with the photodiode's return, and the dummy's 300 fF returned to on-chip vss. 5.4 mA for 50 ps every 2.5 ns drawn from vdd into vss, each behind 1 nH and 0.2 ohm with 20 pF between them, moved the output by 29.7 mV peak to peak at code 3 on the extracted core and 54.3 mV on the schematic.
      - The dummy's capacitor returns to its own pin vpd, tied in every testbench to the photodiode's cathode. The supply filter of C1 then tied the TIA supply to the core's vss and turned the vss bounce into signal through the capacitor corner (0.54 uA at ss_cold, schematic), so the core also decouples vdd to vss with about 120 pF, which moves the package resonance below the edges' second harmonic.
      - bounce testbench and its ground_bounce row at every corner
-     - @V6_RESULT@
+     - Extracted: at most 0.14 uA referred to the input (ss_cold), 0.04 uA at tt. With the dummy's capacitor on vss instead, the same testbench read 57 mV peak to peak at tt on the schematic, before the decoupling capacitor was added.
    * - V7
      - moderate
      - Drain switches copied from the 10 um bleeder switches would leave the vga1 tails about 33 mV above vdsat at ss_cold, and at g1 = 0 the sources lose about 50 fF of tail drain, which the low-gain compensation was tuned against.

@@ -111,6 +111,10 @@ foreach line [lrange $lines 2 end] {
         }
         "*model*" {set source "model"}
         "not measured" {set source "not built"}
+        "met" - "missed" {
+            # a command testbench that reads the netlist signoff hands it, the extracted one of a drawn cell
+            set source [expr {[llength $drawn] > 0 ? "extracted [join $drawn {, }], read by its script" : "see status"}]
+        }
         default {set source "see status"}
     }
     set figure [string trim "$worst $unit"]
