@@ -80,36 +80,36 @@ The noise is the output noise from 1 kHz to 250 MHz (``.noise``) over the transi
 
 .. image:: transimpedance_tt.png
 
-The specification holds the noise at the typical corner. At the other corners the noise testbench gives the following (``signoff sim signoff/habrix.toml noise --corner``, extracted, on the design of commit b239bc4). Code 0 exceeds 200 nA at ff_hot, where the tails' noise rises and the transimpedance falls.
+The specification holds the noise at the typical corner. At the other corners the noise testbench gives the following (``signoff sim signoff/habrix.toml noise --corner``, extracted, on commit 3eb32a9, and tt from the CI run of cd3d199). Code 0 exceeds 200 nA at ff_hot, where the tails' noise rises and the transimpedance falls.
 
 =======  =============  =============  =============  =============
 Corner   Code 0 (nA)    Code 1 (nA)    Code 2 (nA)    Code 3 (nA)
 =======  =============  =============  =============  =============
-tt       181            164            79             76
-ss_cold  162            149            73             71
-ss_hot   184            166            82             79
-ff_cold  187            170            81             78
-ff_hot   219            191            92             87
+tt       180            163            81             79
+ss_cold  161            148            75             73
+ss_hot   184            165            84             81
+ff_cold  186            168            84             81
+ff_hot   219            190            94             90
 =======  =============  =============  =============  =============
 
 Gain changes
 ------------
 
-The gain pins may change while data arrives. No tail gate switches: the steered part of each stage's tail current moves between the pair's sources and the bleeder node through drain switches, which a make-before-break drive closes before the old path opens, so nbias, which also biases the buffer and both integrators, moves by a few mV. The offset loop's correction stays right across a change, because its gain tracking acts ahead of C2. What is left is a step of about 3.4 times the offset at the stage-1 input on a change from code 0 to code 3 (about 1.6 times from code 3 to code 0), which the offset loop removes at its crossover of about 50 kHz, and glitches of a few nanoseconds at the switch edges. The gain_change testbench holds 20 uA of DC light and changes the code from 3 to 0 and back with both pins together, then g0 alone to code 2, each held 12 us. Figures from the whole run of ``signoff run signoff/habrix.toml`` on commit b239bc4 (extracted, noiseless transient):
+The gain pins may change while data arrives. No tail gate switches: the steered part of each stage's tail current moves between the pair's sources and the bleeder node through drain switches, which a make-before-break drive closes before the old path opens, so nbias, which also biases the buffer and both integrators, moves by a few mV. The offset loop's correction stays right across a change, because its gain tracking acts ahead of C2. What is left is a step of about 3.4 times the offset at the stage-1 input on a change from code 0 to code 3 (about 1.6 times from code 3 to code 0), which the offset loop removes at its crossover of about 50 kHz, and glitches of a few nanoseconds at the switch edges. The gain_change testbench holds 20 uA of DC light and changes the code from 3 to 0 and back with both pins together, then g0 alone to code 2, each held 12 us. Figures from the whole run of ``signoff run signoff/habrix.toml`` within CI on a clean clone of commit cd3d199 (extracted, noiseless transient):
 
 =======  ==============  ==========================  ========================  ===============
 Corner   Excursion (mV)  Recovery within 5 mV (us)   Buffer outputs (V)        nbias move (mV)
 =======  ==============  ==========================  ========================  ===============
-tt       2.7             0                           0.60 to 0.70              3.5
-ss_cold  4.8             0                           0.29 to 0.40              4.1
-ss_hot   4.3             0                           0.38 to 0.48              4.3
-ff_cold  -2.8            0                           0.87 to 0.98              3.9
-ff_hot   2.4             0                           0.96 to 1.06              4.2
+tt       2.2             0                           0.60 to 0.70              3.5
+ss_cold  3.6             0                           0.29 to 0.40              4.1
+ss_hot   3.3             0                           0.38 to 0.48              4.3
+ff_cold  2.3             0                           0.86 to 0.98              3.9
+ff_hot   1.8             0                           0.96 to 1.06              4.2
 =======  ==============  ==========================  ========================  ===============
 
 The excursion is the largest move of the differential output after a change from its settled value at the new code, and the recovery the time until it stays within 5 mV. With PRBS7 at 400 Mb/s and the same changes held 2 us each, the buffer outputs reach 1.10 V at ff_hot (gain_change_data), inside the 0.2 V to 1.2 V that a following stage is planned to take.
 
-Mismatch widens the excursion. The three samples of the CI row at ss_cold give -10.5, -5.8 and -14.0 mV. Over 30 samples at ss_cold (``make gainchange``, extracted, on commit b239bc4) it spans -23.5 to 42.3 mV with a sigma of 17.6 mV, and 7 of the 30 samples exceed 20 mV, the largest at the change from code 0 to code 3. The recovery reaches 5.4 us in one sample (4.3 us in the next worst). The return OTA's offset, which a change of g1 amplifies, has a sigma of 1.2 mV there. Most of the rest comes from the VGA stages' own mismatch (``notes.rst``).
+Mismatch widens the excursion. The three samples of the CI row at ss_cold give 14.4, -5.5 and 14.6 mV. Over 30 samples at ss_cold (``make gainchange``, extracted, on the layout of commit 9a85cdf) it spans -29.6 to 36.3 mV with a sigma of 16.7 mV, and 5 of the 30 samples exceed 20 mV, the largest at the change from code 0 to code 3. The recovery reaches 5.1 us in one sample (4.5 us in the next worst). The return OTA's offset, which a change of g1 amplifies, has a sigma of 1.2 mV there. Most of the rest comes from the VGA stages' own mismatch (``notes.rst``).
 
 Electrical characteristics
 --------------------------
@@ -162,13 +162,13 @@ Transimpedance at the four codes (``signoff sim signoff/habrix.toml ac --corner 
 
 .. image:: transimpedance_tt.png
 
-The PRBS7 eye at 400 Mb/s, 4 to 36 uA with 50 ps edges, code 3, folded over two unit intervals, at tt and at ss_cold (``make eye`` and ``signoff sim signoff/habrix.toml eye --corner ss_cold``, extracted). The eye is 412 mV high at tt and 523 mV at ss_cold, where the transimpedance is highest. The lowest opening ratio of the eye row is 0.988, at ss_hot. Both pictures also show the first two unit intervals, as the output leaves its rest point.
+The PRBS7 eye at 400 Mb/s, 4 to 36 uA with 50 ps edges, code 3, folded over two unit intervals, at tt and at ss_cold (``make eye`` and ``signoff sim signoff/habrix.toml eye --corner ss_cold``, extracted). The eye is 412 mV high at tt and 523 mV at ss_cold, where the transimpedance is highest. The lowest opening ratio of the eye row is 0.975, at ss_cold. Both pictures also show the first two unit intervals, as the output leaves its rest point.
 
 .. image:: eye_tt.png
 
 .. image:: eye_ss_cold.png
 
-Input-referred current noise density at code 3 (``signoff sim signoff/habrix.toml noise --corner tt``, extracted), the output noise over the transimpedance at each frequency. It is 5.2 pA/rtHz at 10 MHz and 5.1 to 5.6 pA/rtHz from 3 MHz to 300 MHz. It rises below the loops' low-frequency corner, where the loops remove the signal as well as the noise, and above the bandwidth.
+Input-referred current noise density at code 3 (``signoff sim signoff/habrix.toml noise --corner tt``, extracted), the output noise over the transimpedance at each frequency. It is 5.4 pA/rtHz at 10 MHz and 5.2 to 5.7 pA/rtHz from 3 MHz to 300 MHz. It rises below the loops' low-frequency corner, where the loops remove the signal as well as the noise, and above the bandwidth.
 
 .. image:: noise_tt.png
 
@@ -176,7 +176,7 @@ Supply rejection at code 3, the differential output per volt of ripple on vdd re
 
 .. image:: psrr.png
 
-Loop gain of both loops at code 3 (``signoff sim signoff/habrix.toml loops --corner tt --at gain=3``, extracted). The return loop crosses unity at 51.5 kHz with 94.5 deg of phase margin and the offset loop at 54.3 kHz with 88.0 deg. The offset loop crosses within 1 % of that at every code at tt and within 10 % at every corner. Neither integrator is ideal. The OTA output conductance limits the loop gain at 1 Hz to 20.7 dB for the return loop and 30.2 dB for the offset loop, and the offset loop absorbs what the return loop leaves.
+Loop gain of both loops at code 3 (``signoff sim signoff/habrix.toml loops --corner tt --at gain=3``, extracted). The return loop crosses unity at 51.8 kHz with 91.7 deg of phase margin and the offset loop at 51.5 kHz with 88.1 deg. The offset loop crosses within 1 % of that at every code at tt and within 10 % at every corner. Neither integrator is ideal. The OTA output conductance limits the loop gain at 1 Hz to 25.7 dB for the return loop and 30.2 dB for the offset loop, and the offset loop absorbs what the return loop leaves.
 
 .. image:: loops_tt.png
 
@@ -189,16 +189,16 @@ The supply current moves with the corner, mostly in the two self-biased TIA inve
 =================================  =====  =======  ======  =======  ======
 Current (schematic, ``make op``)   tt     ss_cold  ss_hot  ff_cold  ff_hot
 =================================  =====  =======  ======  =======  ======
-each TIA (uA)                      917    382      519     1505     1529
-vga1 tails (uA)                    602    622      571     622      564
+each TIA (uA)                      873    370      501     1423     1453
+vga1 tails (uA)                    601    621      570     621      563
 vga2 tails (uA)                    613    632      574     638      575
 buffer tails (uA)                  309    320      290     321      290
-return loop (uA)                   4.4    4.4      4.2     4.7      4.4
+return loop (uA)                   2.2    2.0      2.1     2.3      2.3
 offset loop (uA)                   58.9   56.0     55.9    61.7     59.5
-supply, with the reference (mA)    3.44   2.42     2.55    4.68     4.57
+supply, with the reference (mA)    3.35   2.39     2.51    4.51     4.42
 =================================  =====  =======  ======  =======  ======
 
-The buffer output common mode rests at 0.36 V (ss_cold) to 1.01 V (ff_hot). Under PRBS7 at code 3 each output moves between 0.20 V (ss_cold) and 1.09 V (ff_hot). The next stage must accept that range.
+The buffer output common mode rests at 0.36 V (ss_cold) to 1.01 V (ff_hot). Under PRBS7 at code 3 each output moves between 0.20 V (ss_cold) and 1.09 V (ff_hot) (``make op``, schematic). The next stage must accept that range.
 
 Blocks
 ------
