@@ -1,7 +1,7 @@
 Habrix receiver front end
 =========================
 
-Habrix converts the current of a photodiode into a differential voltage for a short-reach optical link in SKY130. The path is DC coupled from the photodiode to the output pins. A shunt-feedback inverter TIA drives one side of a pseudo-differential pair, and a matched dummy TIA with 300 fF at its input drives the other. A two-stage source-degenerated VGA follows, with four gain codes about 6.3 dB apart, and a pair of NMOS source followers drives the outputs. Two gm-C integrators centre the output. The return loop senses the TIA outputs and sinks the average photocurrent at the TIA input through a degenerated NMOS. The offset loop senses the stage-2 outputs through a 1 MHz filter and steers up to 50 uA between the stage-1 loads. It tracks the gain code ahead of its integrating capacitor C2. OTA 2 loses 2.16 times its transconductance when g0 raises stage 2 by as much, and the steering pair gains 1.35 times when g1 = 0 lowers the stage-1 impedance, where the correction is injected, by as much. A voltage on C2 therefore makes the same correction at every code, so a gain change does not disturb the stored correction, and the loop crosses over at the same frequency at every code.
+Habrix converts the current of a photodiode into a differential voltage for a short-reach optical link in SKY130. The path is DC coupled from the photodiode to the output pins. A shunt-feedback inverter TIA drives one side of a pseudo-differential pair, and a matched dummy TIA with 300 fF at its input drives the other. The dummy's capacitor returns to its own pin, vpd, at the photodiode's cathode, and both TIAs are fed through an RC filter inside the core, so that supply ripple and ground bounce reach both inputs alike and little of them reaches either. A two-stage source-degenerated VGA follows, with four gain codes about 6.3 dB apart, and a pair of NMOS source followers drives the outputs. Two gm-C integrators centre the output. The return loop senses the TIA outputs and sinks the average photocurrent at the TIA input through a degenerated NMOS. The offset loop senses the stage-2 outputs through a 1 MHz filter and steers up to 50 uA between the stage-1 loads. It tracks the gain code ahead of its integrating capacitor C2. OTA 2 loses 2.16 times its transconductance when g0 raises stage 2 by as much, and the steering pair gains 1.35 times when g1 = 0 lowers the stage-1 impedance, where the correction is injected, by as much. A voltage on C2 therefore makes the same correction at every code, so a gain change does not disturb the stored correction, and the loop crosses over at the same frequency at every code.
 
 The core (rx_core) is drawn, and the buffer stays a schematic. A real-number SystemVerilog model of the whole front end (``model/rx_frontend.sv``) takes its parameters from block simulations of the extracted core at the same corner, for link-level runs that the transistors are too slow for.
 

@@ -180,7 +180,7 @@ The plan was reviewed before design work against the requirements alone, by work
      - The bandwidth at the crossing of ff, 1.98 V, 85 C and high resistors and capacitors was 237 MHz on the extracted core, and it was listed as out of reach after three attempts that all retuned sizes.
      - Capacitive degeneration in both stages: a 72 fF MIM capacitor across the sources of each pair, switched in by NMOS devices while the stage's gain pin is high and out at the low setting, where it would peak the heavily degenerated stage.
      - ``make crossed``, bandwidth and eye_code0 rows, ac testbench peaks
-     - 262 MHz at that crossing and at least 310 MHz at every other crossing (``make crossed``, extracted). After the gain-change repairs it is 271 MHz there, and at least 317 MHz elsewhere (``make crossed`` on commit b239bc4). At the sign-off corners the bandwidth is at least 353 MHz (ss_hot, was 283 MHz), no code peaks above its 10 MHz value, and the eye at code 0 is at least 0.955 (ss_cold).
+     - 262 MHz at that crossing and at least 310 MHz at every other crossing (``make crossed``, extracted). After the gain-change repairs it was 271 MHz there, and after the TIA pair and return-loop repairs it is 275 MHz, with at least 321 MHz elsewhere (``make crossed`` on the layout of commit 9a85cdf). At the sign-off corners the bandwidth is at least 363 MHz (ss_hot, was 283 MHz), no code peaks above its 10 MHz value, and the eye at code 0 is at least 0.944 (ss_cold).
    * - C4
      - moderate
      - The model's transimpedance row compared the model with parameters fitted at the same 10 MHz, and the transistors' power-up time was printed but compared with nothing.
