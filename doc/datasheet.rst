@@ -269,7 +269,7 @@ The table is from the model testbench in the whole run of ``signoff run signoff/
 
 A link-level testbench instantiates ``rx_frontend`` from ``model/rx_frontend.sv`` with the parameters of one corner, taken from ``params.svh`` in a run folder of the model testbench (its macro ``RX_PARAMETERS`` lists them all), and drives iin with the photocurrent in amperes and ibias with 20 uA. The model has no noise and no mismatch, and its signal path has a zero and two poles a block, so eye shapes and jitter still come from the transistors.
 
-``make ramp`` runs a record too long for CI through the model with the parameters of ``make model`` at tt, code 3: power-up in the dark, then the light rises from 0 to 36 uA over 1 ms. The output stays within 1.1 mV of zero from the end of the dark period to the end of the ramp, its largest excursion being at the start in the dark (``make ramp`` on commit b239bc4). Integrator 1 moves from 0.60 V to 1.17 V and integrator 2 from 1.12 V to 1.20 V, inside its window of 0.63 V to 1.67 V, because the offset loop absorbs the error that the return loop's finite gain leaves at the TIA outputs. The model is not checked against the transistors in the dark.
+``make ramp`` runs a record too long for CI through the model with the parameters of ``make model`` at tt, code 3: power-up in the dark, then the light rises from 0 to 36 uA over 1 ms. The output stays within 1.9 mV of zero from the end of the dark period to the end of the ramp (``make ramp`` on commit 3eb32a9). Integrator 1 moves from 0.39 V to 0.84 V and integrator 2 from 1.14 V to 1.18 V, because the offset loop absorbs the error that the return loop's finite gain leaves at the TIA outputs. The model is not checked against the transistors in the dark.
 
 Layout
 ------

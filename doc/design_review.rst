@@ -150,7 +150,7 @@ The plan was reviewed before design work against the requirements alone, by work
      - Neither integrator is ideal. The OTA output conductance (0.51 uS for OTA 1, 0.23 uS for OTA 2 at tt) against gm of 9.0 uS and 15.0 uS limits the loop gain at 1 Hz to 13.2 dB (return) and 29.3 dB (offset). The return loop leaves an error at the TIA outputs that grows with the photocurrent, and the offset loop must absorb it. A model with ideal integrators would hide this.
      - The model carries each OTA's output conductance, measured at the held integrator node, and the light ramp through the model checks that integrator 2 stays inside its window from dark to 36 uA.
      - ``make ramp`` (model, tt, code 3), model_settling rows
-     - Integrator 2 moves from 0.99 V to 1.23 V over the ramp, inside its 0.63 V to 1.71 V window, and the output stays within 2.0 mV. With the larger, filtered return OTA pair of V5 the return loop's gain at 1 Hz is 20.7 dB, and the same ramp moves integrator 2 only from 1.12 V to 1.20 V, with the output within 1.1 mV (``make ramp`` on commit b239bc4).
+     - Integrator 2 moves from 0.99 V to 1.23 V over the ramp, inside its 0.63 V to 1.71 V window, and the output stays within 2.0 mV. With the larger, filtered return OTA pair of V5 the return loop's gain at 1 Hz is 20.7 dB, and the same ramp moved integrator 2 only from 1.12 V to 1.20 V, with the output within 1.1 mV (``make ramp`` on commit b239bc4). After the return-loop repairs of C6 it moves from 1.14 V to 1.18 V, with the output within 1.9 mV (``make ramp`` on commit 3eb32a9).
    * - M2
      - minor
      - The model's transimpedance is the product of block gains that the model testbench measures itself, so the model_transimpedance row cannot find an error in the transistors. It finds an error in the characterisation or in the model's signal path.
