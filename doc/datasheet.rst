@@ -148,7 +148,7 @@ Buffer outputs over the gain changes                  0.60 to 0.70 V  0.29 V, ss
                                                                       1.10 V, ff_hot, data
 Model transimpedance less the transistors', 10 MHz    0.0022 dB       0.0028 dB, ff_cold     0.5 dB max     model
 Model power-up until within 20 mV, codes 0 and 3      21.1 us         25.4 us, ss_cold       30 us max      model
-Model bandwidth over the transistors', less one       0.01 %          0.82 %, ss_hot, code 0 10 % max       model
+Model bandwidth over the transistors', less one       0.01 %          0.82 %, ss_hot code 0  10 % max       model
 Model time to within 50 mV less the transistors'      -0.82 us        -0.91 us, ss_cold      3 us max       model
 Model mean from 25 to 30 us less the transistors'     0.26 mV         2.28 mV, ss_cold       5 mV max       model
 ====================================================  ==============  =====================  =============  =========
@@ -206,7 +206,7 @@ Blocks
 ==============  ===================================================================================================  =================
 Block           Contents                                                                                             Current, tt
 ==============  ===================================================================================================  =================
-tia, dummy tia  lvt inverter (6.6 um NMOS at 0.18 um, 70 um PMOS), 4.6 kohm rf with 12 fF across, fed together    0.87 mA each
+tia, dummy tia  lvt inverter (6.6 um NMOS at 0.18 um, 70 um PMOS), 4.6 kohm rf with 12 fF across, both fed           0.87 mA each
                 through 24 ohm and about 120 pF, the dummy's 300 fF MIM to vpd beside an idle copy of the sink
 vga1            lvt pair, split 300 uA tails (100 uA into the sources at g1 = 0, the rest steered to the bleeder      0.6 mA
                 node), 1.7 kohm loads, 3.3 kohm bleeders at g1 = 0, 1.1 or 3.5 kohm degeneration, 72 fF source
