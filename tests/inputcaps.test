@@ -7,7 +7,7 @@ namespace eval inputcaps_test {
     variable dir [file join [expr {[info exists ::env(TMPDIR)]
             ? $::env(TMPDIR) : "/tmp"}] habrix-inputcaps-test-[pid]-[clock clicks]]
     file mkdir $dir
-    variable known [file join $cases inputcaps_known.spice]
+    variable known [file join $cases inputcaps_known.sp]
 }
 source [file join $inputcaps_test::root scripts inputcaps.tcl]
 
@@ -51,18 +51,18 @@ test inputcaps-1.1 {sums and couplings of a known netlist} -body {
         iin_vt_ff 5 din_vd_ff 4 coupling_mismatch_pct 22.22]
 
 test inputcaps-1.2 {the inputs and outputs swapped swap the sums, not the mismatch} -body {
-    set path [inputcaps_test::edited swapped.spice {iin din din iin vt vd vd vt}]
+    set path [inputcaps_test::edited swapped.sp {iin din din iin vt vd vd vt}]
     inputcaps_test::figures $path
 } -result [dict create iin_ff 25.5 din_ff 30.4 input_mismatch_pct 17.53 \
         iin_vt_ff 4 din_vd_ff 5 coupling_mismatch_pct 22.22]
 
 test inputcaps-1.3 {a coupling to the other output is not the one compared} -body {
-    set path [inputcaps_test::edited crossed.spice {"Cw9 din vt 5e-16" "Cw9 din vt 8e-15"}]
+    set path [inputcaps_test::edited crossed.sp {"Cw9 din vt 5e-16" "Cw9 din vt 8e-15"}]
     dict get [inputcaps_test::figures $path] din_vd_ff
 } -result 4
 
 test inputcaps-1.4 {equal inputs give no mismatch} -body {
-    set path [inputcaps_test::edited equal.spice {"Cw1 din vd 4e-15" "Cw1 din vd 5e-15"
+    set path [inputcaps_test::edited equal.sp {"Cw1 din vd 4e-15" "Cw1 din vd 5e-15"
             "Cw9 din vt 5e-16" "Cw9 din vt 4.4e-15"}]
     set figures [inputcaps_test::figures $path]
     list [dict get $figures din_ff] [expr {[dict get $figures input_mismatch_pct] < 1e-9}] \
@@ -72,30 +72,30 @@ test inputcaps-1.4 {equal inputs give no mismatch} -body {
 # failures
 
 test inputcaps-2.1 {a missing netlist fails} -body {
-    inputcaps_test::failure {inputcaps::read_netlist [file join $inputcaps_test::dir none.spice]}
-} -match glob -result {cannot read 'none.spice': *}
+    inputcaps_test::failure {inputcaps::read_netlist [file join $inputcaps_test::dir none.sp]}
+} -match glob -result {cannot read 'none.sp': *}
 
 test inputcaps-2.2 {a garbled value fails with its line} -body {
-    inputcaps_test::failure {inputcaps::read_netlist [file join $inputcaps_test::cases inputcaps_garbled.spice]}
-} -result {inputcaps_garbled.spice:6: expected a capacitor with two nodes and a value in F, found 'Cw3 iin vt 5.0e-1S'}
+    inputcaps_test::failure {inputcaps::read_netlist [file join $inputcaps_test::cases inputcaps_garbled.sp]}
+} -result {inputcaps_garbled.sp:6: expected a capacitor with two nodes and a value in F, found 'Cw3 iin vt 5.0e-1S'}
 
 test inputcaps-2.3 {a capacitor without its value fails} -body {
-    set path [inputcaps_test::edited short.spice {"Cw4 iin vss 1.7e-14" "Cw4 iin vss"}]
+    set path [inputcaps_test::edited short.sp {"Cw4 iin vss 1.7e-14" "Cw4 iin vss"}]
     inputcaps_test::failure {inputcaps::read_netlist $path}
-} -result {short.spice:16: expected a capacitor with two nodes and a value in F, found 'Cw4 iin vss'}
+} -result {short.sp:16: expected a capacitor with two nodes and a value in F, found 'Cw4 iin vss'}
 
 test inputcaps-2.4 {a netlist cut short fails} -body {
-    inputcaps_test::failure {inputcaps::read_netlist [file join $inputcaps_test::cases inputcaps_cut.spice]}
-} -result {inputcaps_cut.spice ends inside the rx_core subcircuit}
+    inputcaps_test::failure {inputcaps::read_netlist [file join $inputcaps_test::cases inputcaps_cut.sp]}
+} -result {inputcaps_cut.sp ends inside the rx_core subcircuit}
 
 test inputcaps-2.5 {a netlist of another cell fails} -body {
-    set path [inputcaps_test::edited other.spice {rx_core rx_frontend}]
+    set path [inputcaps_test::edited other.sp {rx_core rx_frontend}]
     inputcaps_test::failure {inputcaps::read_netlist $path}
-} -result {other.spice holds no rx_core subcircuit}
+} -result {other.sp holds no rx_core subcircuit}
 
 test inputcaps-2.6 {an input or a coupling with no capacitor fails} -body {
-    set unloaded [inputcaps_test::edited unloaded.spice {din dout}]
-    set uncoupled [inputcaps_test::edited uncoupled.spice {"Cw3 iin vt" "Cw3 iin vdd"}]
+    set unloaded [inputcaps_test::edited unloaded.sp {din dout}]
+    set uncoupled [inputcaps_test::edited uncoupled.sp {"Cw3 iin vt" "Cw3 iin vdd"}]
     list [inputcaps_test::failure {inputcaps_test::figures $unloaded}] \
             [inputcaps_test::failure {inputcaps_test::figures $uncoupled}]
 } -result {{no capacitance on din} {no capacitance between iin and vt}}

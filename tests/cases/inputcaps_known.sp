@@ -1,4 +1,4 @@
-* rx_core, extracted by Magic, with a few capacitors typed in
+* rx_core in the flat form that extraction writes, typed in with a few capacitors
 * iin 30.4 fF, din 25.5 fF, iin to vt 5 fF, din to vd 4 fF
 
 .subckt buffer inp inn outp outn nbias vdd vss

@@ -1,4 +1,4 @@
-* rx_core, extracted by Magic, with a value garbled on line 6
+* rx_core in the flat form that extraction writes, typed in with a value garbled on line 6
 .subckt rx_core iin ibias g1 g0 vop von nbias vdd vss vpd
 Cw0 din iin 1e-15
 Cw1 din vd 4e-15
