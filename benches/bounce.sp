@@ -24,7 +24,7 @@ ac lin 1 10meg 10meg
 let zt = mag(v(outp) - v(outn))
 set zt = "$&zt"
 
-* the package rings for about 10 ns, so the movement is read once it repeats every period
+* the package rang for about 10 ns with 20 pF alone, so the movement is read from 50 ns on, once it repeats every period
 tran 5p 76n 0 5p
 let out = v(outp) - v(outn)
 meas tran highest max out from=51n to=76n

@@ -4,7 +4,7 @@
 * tail bias, 1 uA
 * long channels keep the ratio to the 20 uA bias diode and the tail output resistance high
 * the narrow nmos sets 1 uA, a low ota gm that offsets the loop gain of the sink's 6 kohm
-* both pmos are wide, so a vdsat near 70 mV leaves the tail saturated under data at ss_cold
+* both pmos are wide, so the tail keeps 128 mV over vdsat under data at ss_cold
 xmb pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=7.3 ps=11
 xmpt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=7.3 ps=11

@@ -2,7 +2,7 @@
 .subckt tia in out vdd vss
 
 * inverter
-* lvt on both sides keeps the trip point at 0.90 to 1.24 V over corners, 0.92 mA at tt
+* lvt on both sides keeps the trip point at 0.90 to 1.22 V over corners, 0.87 mA at tt
 * the trip point is the vga1 input common mode, so the wide pmos lifts it for the vga1 tails at ss_cold
 * 70 um rather than 64 makes up for the drop in the supply filter
 * the nmos is a little long for output resistance, so the loop gain and bandwidth hold at ff, 85 C and high resistors

@@ -56,11 +56,11 @@ The photodiode's anode goes to iin, and its cathode sits on a bias between 0 V a
 
 Three connections break that match and must be avoided:
 
-- A cathode bias above vdd (3.3 V, for example) would forward vpd's protection diode into vdd, at about 0.85 mA through a 1 kohm filter, and would power vdd from the cathode bias before the regulator starts.
-- vpd taken from the rail ahead of the cathode's filter puts the unfiltered ripple on the dummy alone. It enters through 300 fF at about 190 uA/V at 100 MHz, so 10 mV of ripple gives 1.9 uA at the input, about 23 mV at the output at code 3.
+- A cathode bias above vdd (3.3 V, for example) would forward vpd's protection diode into vdd, at about 0.85 mA through a 1 kohm filter by estimate, and would power vdd from the cathode bias before the regulator starts.
+- vpd taken from the rail ahead of the cathode's filter puts the unfiltered ripple on the dummy alone. It enters through 300 fF at about 190 uA/V at 100 MHz, so 10 mV of ripple gives 1.9 uA at the input, about 23 mV at the output at code 3 by estimate.
 - A floating vpd leaves the dummy 100 fF to 200 fF short of the photodiode.
 
-Ripple on vdd moves both inputs with the inverters' trip point. An RC filter inside the core (24 ohm and about 120 pF) feeds the TIA pair, so at 100 MHz only about half of the ripple reaches the inputs. What remains becomes signal in proportion to the difference between the dummy's capacitance and the photodiode's. The dummy's MIM moves by about 12 % with the capacitor corner while an external photodiode does not, and that difference sets the supply rejection at the corners: 2.6 uA/V at tt and 8.5 uA/V (ff_cold) at worst, referred to the input at 100 MHz, and 10.0 uA/V at 250 MHz (curve below). A photodiode that differs from 300 fF makes the same kind of difference at every corner, which the testbenches cover only through the capacitor corners. Ground bounce enters the same way. 5.4 mA drawn for 50 ps every 2.5 ns from vdd into vss, with 1 nH and 0.2 ohm on each supply pin, moves the output by at most 0.14 uA (ss_cold, ground_bounce row) referred to the input. The core decouples its own supply with a further 120 pF of gate oxide, which keeps the package's resonance below the second harmonic of such edges.
+Ripple on vdd moves both inputs with the inverters' trip point. An RC filter inside the core (24 ohm and about 120 pF) feeds the TIA pair, so at 100 MHz only about half of the ripple reaches the TIA supply (0.49 V per volt at tt, from an AC run of the psrr testbench's deck on the extracted core). What remains becomes signal in proportion to the difference between the dummy's capacitance and the photodiode's. The dummy's MIM moves by about 12 % with the capacitor corner while an external photodiode does not, and that difference sets the supply rejection at the corners: 2.6 uA/V at tt and 8.5 uA/V (ff_cold) at worst, referred to the input at 100 MHz, and 10.0 uA/V at 250 MHz (curve below). A photodiode that differs from 300 fF makes the same kind of difference at every corner, which the testbenches cover only through the capacitor corners. Ground bounce enters the same way. 5.4 mA drawn for 50 ps every 2.5 ns from vdd into vss, with 1 nH and 0.2 ohm on each supply pin, moves the output by at most 0.14 uA (ss_cold, ground_bounce row) referred to the input. The core decouples its own supply with a further 120 pF of gate oxide, which by estimate moves the package's resonance from near 800 MHz, the second harmonic of such edges, to about 300 MHz.
 
 Gain codes
 ----------
@@ -152,6 +152,8 @@ Model bandwidth over the transistors', less one       0.01 %          0.82 %, ss
 Model time to within 50 mV less the transistors'      -0.82 us        -0.91 us, ss_cold      3 us max       model
 Model mean from 25 to 30 us less the transistors'     0.26 mV         2.28 mV, ss_cold       5 mV max       model
 ====================================================  ==============  =====================  =============  =========
+
+When 60 uA of DC light is lost at once, the photocurrent leaves while the sink still carries it, and the output swings to -0.77 V. It is back within 20 mV after 23 us and within 5 mV after 30 us. When the light returns, the output swings to +0.77 V and is back within 20 mV after 20 us (ss_hot, code 3, extracted, a scratch copy of the light_range testbench's deck with the light stepped from 60 uA to 0 and back after 40 us, run once). No row holds this recovery, and no other corner or code was run.
 
 The limits of the gain-change, supply-rejection, ground-bounce, light-range, input-match and model-comparison rows are the project's own, since the specification names none of them. The model rows compare the model with the transistors at codes 0 and 3, where the transistors' own time to within 20 mV is 21.6 us at tt and 26.0 us at ss_cold, code 3. The worst of the 30 mismatch samples is 8.9 mV against 6.6 mV before the TIA pair and return-loop repairs. The netlist gained devices, which changes the samples' draws, and over 30 samples at ss_cold on the schematic the spread is about the same (sigma 4.0 mV against 3.6 mV).
 
@@ -274,7 +276,7 @@ A link-level testbench instantiates ``rx_frontend`` from ``model/rx_frontend.sv`
 Layout
 ------
 
-The core is 959 um by 138 um (132,200 um2). ``make layout`` draws it with Magic from the kit's device generators (``layout/rx_core.tcl``), and it is clean in the kit's KLayout DRC deck and Magic's full rules, and matches circuits/rx_core.sp in LVS (``signoff run signoff/rx_core.toml``). The blocks stand in one row on shared supply rails: the core's decoupling capacitor, bias, the TIA supply filter's capacitor, the return loop, the TIA pair with its supply resistor, vga1, vga2, the steering cell of the offset loop, and the offset integrator with C2. A 10 um strap under the rails carries vss on metal1 to metal3 and vdd on metal4 and metal5, labelled as the supply pins, with vdd stacks down to the rail at least every 60 um, so that no block sits more than about 1 ohm of rail from the strap. vtia runs from its capacitor to the TIA pair on a 6 um metal5 strap. iin and vpd leave the core side by side at its top edge. The two inputs are drawn alike: iin runs over the return loop to the sink, and din has a stub of the same length beside it that ends at the idle copy of the sink, so that both carry 52.6 fF of wiring and couple 4.8 to 4.9 fF to their own TIA outputs (inputcaps, extracted). The TIA and dummy inverters, both VGA input pairs and both OTA input pairs are common-centroid, and the split tails, loads, degeneration resistors, the sink and the return OTA's mirror are mirrored groups. In each VGA cell the always-on and the steered tail of each side share rows of 10.75 um fingers, mirrored about the cell's middle, with the steering switches beside them and the make-before-break drive in two blocks below. The source capacitor is two units back to back on that middle between the degeneration resistors, so that csp and csn each carry one bottom plate (11.16 and 11.19 fF extracted in vga1). The steering pair sits beside vga2, so the stage outputs run on short, thin tracks just above the VGAs and only slow nets cross to the integrator. The gain lines change while data arrives, so each runs on a track of its own with a vss track between it and the signal tracks, enters each stage at its middle, and passes both sides of every differential net alike (within 0.1 fF extracted). g0 also runs beside a vss track where it passes the steering gate of the offset loop, whose 10 kohm and 40 fF turned 3 fF of coupling into 20 mV glitches at the output. The picture is drawn from the built GDS by ``scripts/layoutplot.py``.
+The core is 959 um by 138 um (132,200 um2). ``make layout`` draws it with Magic from the kit's device generators (``layout/rx_core.tcl``), and it is clean in the kit's KLayout DRC deck and Magic's full rules, and matches circuits/rx_core.sp in LVS (``signoff run signoff/rx_core.toml``). The blocks stand in one row on shared supply rails: the core's decoupling capacitor, bias, the TIA supply filter's capacitor, the return loop, the TIA pair with its supply resistor, vga1, vga2, the steering cell of the offset loop, and the offset integrator with C2. A 10 um strap under the rails carries vss on metal1 to metal3 and vdd on metal4 and metal5, labelled as the supply pins, with vdd stacks down to the rail at least every 60 um, so that by sheet resistance no block sits more than about 1 ohm of rail from the strap. vtia runs from its capacitor to the TIA pair on a 6 um metal5 strap. iin and vpd leave the core side by side at its top edge. The two inputs are drawn alike: iin runs over the return loop to the sink, and din has a stub of the same length beside it that ends at the idle copy of the sink, so that both carry 52.6 fF of wiring and couple 4.8 to 4.9 fF to their own TIA outputs (inputcaps, extracted). The TIA and dummy inverters, both VGA input pairs and both OTA input pairs are common-centroid, and the split tails, loads, degeneration resistors, the sink and the return OTA's mirror are mirrored groups. In each VGA cell the always-on and the steered tail of each side share rows of 10.75 um fingers, mirrored about the cell's middle, with the steering switches beside them and the make-before-break drive in two blocks below. The source capacitor is two units back to back on that middle between the degeneration resistors, so that csp and csn each carry one bottom plate (11.16 and 11.19 fF extracted in vga1). The steering pair sits beside vga2, so the stage outputs run on short, thin tracks just above the VGAs and only slow nets cross to the integrator. The gain lines change while data arrives, so each runs on a track of its own with a vss track between it and the signal tracks, enters each stage at its middle, and passes both sides of every differential net alike (within 0.1 fF extracted). g0 also runs beside a vss track where it passes the steering gate of the offset loop, whose 10 kohm and 40 fF turned 3 fF of coupling into 20 mV glitches at the output. The picture is drawn from the built GDS by ``scripts/layoutplot.py``.
 
 .. image:: layout.png
 

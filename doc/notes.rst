@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the circuit was brought up, repaired and drawn, with its cause and the fix. Figures come from ``signoff sim`` runs of one testbench at one corner. Each entry says whether the run used the schematic or the extracted layout.
+Each entry is a failure met while the circuit was brought up, repaired and drawn, with its cause and the fix. Figures come from ``signoff sim`` runs of one testbench at one corner, or from a scratch copy of such a run's deck, changed as the entry says and run in ngspice with signoff's settings. Each entry says whether the run used the schematic or the extracted layout.
 
 VGA gains short of the plan
 ---------------------------
