@@ -43,7 +43,7 @@ Temperature                 0 C to 85 C
 Bias reference              20 uA into ibias from a mirror output
 Photodiode                  300 fF with its pad and protection, 4 uA to 36 uA, 20 uA average
 DC light                    0 uA to 60 uA average
-vpd                         0 V to vdd, at the photodiode's cathode
+vpd                         above iin and at most vdd, at the photodiode's cathode. iin rests at the TIA's trip point, 0.90 V to 1.22 V over the corners.
 Data                        NRZ to 400 Mb/s with 50 ps edges
 Output load                 200 fF per side
 Gain pins                   CMOS levels, changed at any time
@@ -52,7 +52,7 @@ Gain pins                   CMOS levels, changed at any time
 Photodiode connection
 ---------------------
 
-The photodiode's anode goes to iin, and its cathode sits on a bias between 0 V and vdd. The dummy TIA's 300 fF returns to vpd, which must join the cathode at the cathode's decoupling capacitor, after any filter on that bias. Both inputs then see the same capacitance to the same node, so ripple on the cathode bias and ground bounce between the board and the die reach both inputs alike. The 300 fF matches the photodiode as the input sees it, with its pad, its bond and the pad's protection.
+The photodiode's anode goes to iin, and its cathode sits on a bias above iin and at most vdd. A cathode below iin forward-biases the photodiode, which then draws its current from the input, and the output offset fails. The dummy TIA's 300 fF returns to vpd, which must join the cathode at the cathode's decoupling capacitor, after any filter on that bias. Both inputs then see the same capacitance to the same node, so ripple on the cathode bias and ground bounce between the board and the die reach both inputs alike. The 300 fF matches the photodiode as the input sees it, with its pad, its bond and the pad's protection.
 
 Three connections break that match and must be avoided:
 
@@ -107,7 +107,7 @@ ff_cold  2.3             0                           0.86 to 0.98              3
 ff_hot   1.8             0                           0.96 to 1.06              4.2
 =======  ==============  ==========================  ========================  ===============
 
-The excursion is the largest move of the differential output after a change from its settled value at the new code, and the recovery the time until it stays within 5 mV. With PRBS7 at 400 Mb/s and the same changes held 2 us each, the buffer outputs reach 1.10 V at ff_hot (gain_change_data), inside the 0.2 V to 1.2 V that a following stage is planned to take.
+The excursion is the largest move of the differential output after a change from its settled value at the new code, and the recovery the time until it stays within 5 mV. With PRBS7 at 400 Mb/s and the same changes held 2 us each, the buffer outputs reach 1.10 V at ff_hot (gain_change_data), below the 1.2 V top of the window that a following stage is planned to take. At ss_cold, under PRBS7, a gain change takes a buffer output below the 0.2 V bottom of that window for a few nanoseconds.
 
 Mismatch widens the excursion. The three samples of the CI row at ss_cold give 14.4, -5.5 and 14.6 mV. Over 30 samples at ss_cold (``make gainchange``, extracted, on the layout of commit 9a85cdf) it spans -29.6 to 36.3 mV with a sigma of 16.7 mV, and 5 of the 30 samples exceed 20 mV, the largest at the change from code 0 to code 3. The recovery reaches 5.1 us in one sample (4.5 us in the next worst). The return OTA's offset, which a change of g1 amplifies, has a sigma of 1.2 mV there. Most of the rest comes from the VGA stages' own mismatch (``notes.rst``).
 
@@ -144,8 +144,11 @@ Output 30 to 35 us after power-up                     1.2 mV          6.5 mV, ss
 Gain-change excursion, DC light                       2.2 mV          3.6 mV, ss_cold        20 mV max      extracted
 Gain-change excursion, 3 samples                                      14.6 mV, ss_cold       20 mV max      extracted
 nbias move over the gain changes                      3.5 mV          4.3 mV, ss_hot         10 mV max      extracted
-Buffer outputs over the gain changes                  0.60 to 0.70 V  0.29 V, ss_cold and    0.2 to 1.2 V   extracted
-                                                                      1.10 V, ff_hot, data
+Buffer outputs over the gain changes                  0.60 to 0.70 V  0.29 V, ss_cold,       0.2 to 1.2 V   extracted
+                                                                      DC light; below
+                                                                      0.2 V at ss_cold
+                                                                      under data; 1.10 V,
+                                                                      ff_hot, data
 Model transimpedance less the transistors', 10 MHz    0.0022 dB       0.0028 dB, ff_cold     0.5 dB max     model
 Model power-up until within 20 mV, codes 0 and 3      21.1 us         25.4 us, ss_cold       30 us max      model
 Model bandwidth over the transistors', less one       0.01 %          0.82 %, ss_hot code 0  10 % max       model

@@ -250,7 +250,7 @@ The plan was reviewed before design work against the requirements alone, by work
    * - V9
      - serious
      - A cathode bias above vdd forwards vpd's protection diode into vdd, about 0.85 mA through a 1 kohm filter, and powers vdd before its regulator starts.
-     - vpd is specified from 0 V to vdd.
+     - vpd is specified from above iin to vdd.
      - datasheet pins, operating conditions and photodiode connection
      - The datasheet gives the range and the reason.
    * - V11
