@@ -43,7 +43,7 @@ Temperature                 0 C to 85 C
 Bias reference              20 uA into ibias from a mirror output
 Photodiode                  300 fF with its pad and protection, 4 uA to 36 uA, 20 uA average
 DC light                    0 uA to 60 uA average
-vpd                         above iin and at most vdd, at the photodiode's cathode. iin rests at the TIA's trip point, 0.90 V to 1.22 V over the corners.
+vpd                         above iin and at most vdd, at the photodiode's cathode. iin rests at the TIA's trip point, 0.90 V to 1.22 V over the corners (vt at rest, ``make op``, schematic).
 Data                        NRZ to 400 Mb/s with 50 ps edges
 Output load                 200 fF per side
 Gain pins                   CMOS levels, changed at any time
@@ -107,14 +107,14 @@ ff_cold  2.3             0                           0.86 to 0.98              3
 ff_hot   1.8             0                           0.96 to 1.06              4.2
 =======  ==============  ==========================  ========================  ===============
 
-The excursion is the largest move of the differential output after a change from its settled value at the new code, and the recovery the time until it stays within 5 mV. With PRBS7 at 400 Mb/s and the same changes held 2 us each, the buffer outputs reach 1.10 V at ff_hot (gain_change_data), below the 1.2 V top of the window that a following stage is planned to take. At ss_cold, under PRBS7, a gain change takes a buffer output below the 0.2 V bottom of that window for a few nanoseconds.
+The excursion is the largest move of the differential output after a change from its settled value at the new code, and the recovery the time until it stays within 5 mV. With PRBS7 at 400 Mb/s and the same changes held 2 us each, the buffer outputs reach 1.10 V at ff_hot (gain_change_data), below the 1.2 V top of the window that a following stage is planned to take. At ss_cold, under PRBS7, a buffer output leaves the 0.2 V bottom of that window (gain_change_data at ss_cold, extracted, run once by ``signoff sim`` on commit 2b00caf; no row holds this corner). Before the first change, at code 3, the low bits reach 0.197 V, and the gain changes take them lower. The change from code 0 back to code 3 takes one output to 0.173 V, and its low bits then stay below 0.2 V, at 0.186 V rising to 0.193 V for about 0.6 ns a bit, for the rest of that 2 us hold. The change of g0 alone to code 2 takes one output to 0.152 V for 0.6 ns. The change from code 3 to code 0 keeps both outputs above 0.207 V. The miss is listed in ``signoff/pending``.
 
 Mismatch widens the excursion. The three samples of the CI row at ss_cold give 14.4, -5.5 and 14.6 mV. Over 30 samples at ss_cold (``make gainchange``, extracted, on the layout of commit 9a85cdf) it spans -29.6 to 36.3 mV with a sigma of 16.7 mV, and 5 of the 30 samples exceed 20 mV, the largest at the change from code 0 to code 3. The recovery reaches 5.1 us in one sample (4.5 us in the next worst). The return OTA's offset, which a change of g1 amplifies, has a sigma of 1.2 mV there. Most of the rest comes from the VGA stages' own mismatch (``notes.rst``).
 
 Electrical characteristics
 --------------------------
 
-Each worst figure is the one nearest its limit over the five sign-off corners (tt, ss_cold and ss_hot at 1.62 V, ff_cold and ff_hot at 1.98 V, 0 C and 85 C, resistors and capacitors at the matching extreme) and, where a row asks, over gain codes and mismatch samples. Every figure in the table comes from the last whole run of ``signoff run signoff/habrix.toml``, the sign-off step of ``make test`` (results table in the README).
+Each worst figure is the one nearest its limit over the five sign-off corners (tt, ss_cold and ss_hot at 1.62 V, ff_cold and ff_hot at 1.98 V, 0 C and 85 C, resistors and capacitors at the matching extreme) and, where a row asks, over gain codes and mismatch samples. Every figure in the table comes from the last whole run of ``signoff run signoff/habrix.toml``, the sign-off step of ``make test`` (results table in the README), except the buffer outputs under data at ss_cold, which come from one run of gain_change_data at that corner (Gain changes).
 
 ====================================================  ==============  =====================  =============  =========
 Characteristic                                        tt              Worst                  Limit          Source
@@ -145,10 +145,10 @@ Gain-change excursion, DC light                       2.2 mV          3.6 mV, ss
 Gain-change excursion, 3 samples                                      14.6 mV, ss_cold       20 mV max      extracted
 nbias move over the gain changes                      3.5 mV          4.3 mV, ss_hot         10 mV max      extracted
 Buffer outputs over the gain changes                  0.60 to 0.70 V  0.29 V, ss_cold,       0.2 to 1.2 V   extracted
-                                                                      DC light; below
-                                                                      0.2 V at ss_cold
-                                                                      under data; 1.10 V,
-                                                                      ff_hot, data
+                                                                      DC light; 0.152 V,
+                                                                      ss_cold, data, one
+                                                                      run; 1.10 V, ff_hot,
+                                                                      data
 Model transimpedance less the transistors', 10 MHz    0.0022 dB       0.0028 dB, ff_cold     0.5 dB max     model
 Model power-up until within 20 mV, codes 0 and 3      21.1 us         25.4 us, ss_cold       30 us max      model
 Model bandwidth over the transistors', less one       0.01 %          0.82 %, ss_hot code 0  10 % max       model
